@@ -26,11 +26,12 @@ def _parse_float(text, where):
     return value
 
 
-def load_wrdata(path, names):
+def load_wrdata(path, names, scale="time"):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
 
-    Returns a dict of arrays for "time" and every requested column. Column
-    names are matched without regard to case, as ngspice does.
+    Returns a dict of arrays for the scale ("time", or "frequency" for an AC
+    sweep) and every requested column. Column names are matched without
+    regard to case, as ngspice does.
     """
     path = Path(path)
     if isinstance(names, str):
@@ -42,14 +43,14 @@ def load_wrdata(path, names):
         raise MeasurementError(f"{path}: file is empty")
 
     header = lines[0].split()
-    if header[0].lower() != "time":
+    if header[0].lower() != scale:
         raise MeasurementError(
-            f"{path}: first line must be a header starting with 'time', found '{lines[0].strip()[:60]}'")
+            f"{path}: first line must be a header starting with '{scale}', found '{lines[0].strip()[:60]}'")
     columns = [name.lower() for name in header]
     if len(set(columns)) != len(columns):
         raise MeasurementError(f"{path}: header repeats a column name")
 
-    wanted = ["time"] + [name for name in names if name.lower() != "time"]
+    wanted = [scale] + [name for name in names if name.lower() != scale]
     for name in wanted:
         if name.lower() not in columns:
             raise MeasurementError(f"{path}: column '{name}' not in header {header}")
@@ -68,11 +69,10 @@ def load_wrdata(path, names):
             data[row_index, column_index] = _parse_float(
                 field, f"{path}, line {line_number}, column '{header[column_index]}'")
 
-    time = data[:, 0]
-    steps = np.diff(time)
+    steps = np.diff(data[:, 0])
     if np.any(steps <= 0):
         bad = int(np.argmax(steps <= 0)) + 3
-        raise MeasurementError(f"{path}, line {bad}: time does not increase")
+        raise MeasurementError(f"{path}, line {bad}: {scale} does not increase")
 
     return {name: data[:, columns.index(name.lower())].copy() for name in wanted}
 
