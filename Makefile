@@ -1,4 +1,4 @@
-.PHONY: gmid test sim check blocks
+.PHONY: gmid test sim check blocks layout
 
 # gm/ID tables, committed as generated files
 gmid:
@@ -25,3 +25,8 @@ blocks:
 	for bench in $(BLOCKS); do for corner in $(CORNERS); do \
 		signoff sim signoff/cirquad.toml $$bench --corner $$corner --out build/blocks/$$bench.$$corner || exit 1; \
 	done; done
+
+# drawn core for signoff/core.toml, and its picture (committed as a generated file)
+layout:
+	python3 layout/core.py build/gds/core.gds
+	python3 layout/plot.py build/gds/core.gds doc/core_layout.png

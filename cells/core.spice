@@ -4,11 +4,8 @@ XBC vdd vss vo1 vo2 w io2 vcmq vcm ibb ibc ibv en fcs_bc
 
 * RESONATOR
 XR1 vo1 vcm vss rhigh w=1u l=735u b=0 $ about 1 Mohm, Q near 3
-XC1 vo1 vss cap_cmim w=81u l=81u $ 10 pF
-XC2 vo2 vss cap_cmim w=81u l=81u $ 10 pF
-
-* WIRE LOAD
-CWZ vo1 vss 30f
-CWX vo2 vss 30f
-CWW w vss 20f
+XC1A vo1 vss cap_cmim w=57.26u l=57.26u $ C1 and C2 are 10 pF each, split in two because MIM.g allows 5625 um2 a device
+XC1B vo1 vss cap_cmim w=57.26u l=57.26u
+XC2A vo2 vss cap_cmim w=57.26u l=57.26u
+XC2B vo2 vss cap_cmim w=57.26u l=57.26u
 .ends core

@@ -20,8 +20,4 @@ XMR1 dr1 vcmq tailr vss sg13_lv_nmos w=4u l=8u ad=1.16p as=1.16p pd=8.58u ps=8.5
 XMR2 io1 n tailr vss sg13_lv_nmos w=4u l=8u ad=1.16p as=1.16p pd=8.58u ps=8.58u
 XMR3 dr1 dr1 vdd vdd sg13_lv_pmos w=4u l=4u ad=1.16p as=1.16p pd=8.58u ps=8.58u
 XMR4 io1 dr1 vdd vdd sg13_lv_pmos w=4u l=4u ad=1.16p as=1.16p pd=8.58u ps=8.58u
-
-* WIRE LOAD
-CWD1 d1 vss 5f
-CWT tail vss 5f
 .ends fcs_a

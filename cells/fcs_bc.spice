@@ -13,17 +13,17 @@ XMBB ibb ibb vss vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u 
 XMBT tailb ibb vss vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 XMB1 db1 z tailb vss sg13_lv_nmos w=4u l=8u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ same as FCS-A pair
 XMB2 db2 vcmq tailb vss sg13_lv_nmos w=4u l=8u ad=1.16p as=1.16p pd=8.58u ps=8.58u
-XMB3 db1 db1 vdd vdd sg13_lv_pmos w=4u l=4u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ long L for mirror accuracy
-XMB4 db2 db2 vdd vdd sg13_lv_pmos w=4u l=4u ad=1.16p as=1.16p pd=8.58u ps=8.58u
-XMB5 dbn db2 vdd vdd sg13_lv_pmos w=4u l=4u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ turns the vcmq half around
+XMB3 db1 db1 vdd vdd sg13_lv_pmos w=4u l=2u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ L=2u keeps the mirror poles near 3 MHz, vo2 within 0.5 deg of quadrature
+XMB4 db2 db2 vdd vdd sg13_lv_pmos w=4u l=2u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+XMB5 dbn db2 vdd vdd sg13_lv_pmos w=4u l=2u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ turns the vcmq half around
 XMB6 dbn dbn vss vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 
 * FCS-B OUTPUT COPIES
-XMX1 x db1 vdd vdd sg13_lv_pmos w=4u l=4u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ into C2
+XMX1 x db1 vdd vdd sg13_lv_pmos w=4u l=2u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ into C2
 XMX2 x dbn vss vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMW1 w db1 vdd vdd sg13_lv_pmos w=4u l=4u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ into FCS-C
+XMW1 w db1 vdd vdd sg13_lv_pmos w=4u l=2u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ into FCS-C
 XMW2 w dbn vss vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMI1 io2 db1 vdd vdd sg13_lv_pmos w=4u l=4u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ current output
+XMI1 io2 db1 vdd vdd sg13_lv_pmos w=4u l=2u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ current output
 XMI2 io2 dbn vss vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 
 * FCS-C
@@ -51,10 +51,6 @@ XCQ vcmq vss cap_cmim w=20u l=20u $ quiet reference filter
 XMF1 fd qhi vcm vss sg13_lv_nmos w=4u l=16u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ matched to MQ1 at the same current, long L against DIBL
 XMF2 vcm fd vdd vdd sg13_lv_pmos w=20u l=1u ad=5.8p as=5.8p pd=40.6u ps=40.6u $ wide shunt, low Vsg keeps fd above vcm
 XMF3 vcm ibv vss vss sg13_lv_nmos w=4u l=4u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ 200 nA sink
-XCF fd vdd cap_cmim w=8u l=8u $ sets the follower loop crossover
-
-* WIRE LOAD
-CWV vcm vss 20f
-CWQ vcmq vss 20f
-CWB db1 vss 5f
+XCF fd cz cap_cmim w=16u l=16u $ dominant pole of the follower loop, 0.39 pF
+XRZ cz vdd vss rhigh w=1u l=147u b=0 $ 200 kohm, zero near 2 MHz lifts the margin above 60 deg
 .ends fcs_bc
