@@ -1,9 +1,9 @@
 Design failures
 ===============
 
-Each entry is a failure met while building the first cut, with its cause and
-the fix. Runs are schematic runs of the osc bench or of a block bench unless
-stated.
+Each entry is a failure met while building the macro, with its cause and the
+fix. Runs are schematic runs of the osc bench or of a block bench unless
+stated. The entries of the first cut come first.
 
 Detector read too little
 ------------------------
@@ -114,3 +114,91 @@ Each attempt was a schematic run of the osc bench at the named corner.
   (ss_cold, 0 C, 1.32 V) has only 3.1 mV of amplitude at 2 to 3 ms: the loop
   has not recovered from the enable kick, so the FCS pairs run uncompressed.
   The drift miss is the start-up fault, not a supply sensitivity.
+
+vo2 lagged vo1 by 91.5 degrees
+------------------------------
+The first cut measured 91.1 degrees in the osc bench at every corner. A
+small-signal bench of the core (an AC current into vo1, the core biased at
+213 nA, 213 nA, 500 nA and 100 nA, 0.5 pF loads) gave 91.49 degrees at tt,
+91.66 at ss 0 C 1.08 V and 91.23 at ff 70 C 1.32 V, and split it in two:
+
+- FCS-B's output current lagged vz by 2.92 degrees at 50 kHz. db1 carries
+  four 4/4 um PMOS gates (MB3, MX1, MW1, MI1), and the vcmq half passes two
+  mirrors, so the mirror poles sit near 1.5 MHz.
+- The x node's own conductance (84 nS, about 12 Mohm) led by 1.44 degrees.
+
+Fix: the PMOS devices of FCS-B (MB3, MB4, MB5, MX1, MW1, MI1) at 4/2 um,
+which keeps 8 um2 of gate for matching. The bench then gave 90.44, 90.63
+and 90.16 degrees. We also tried 2/2 um (90.23, 90.42, 89.94; 4 um2 of
+gate) and 2/2 um with the NMOS halves at 1/2 um (89.76, 90.01, 89.40); the
+NMOS halves were left at L = 4 um because of their DIBL. The current
+quadrature moved from 89.52 to 89.54 degrees at tt.
+
+vcm buffer with 18 degrees of phase margin
+------------------------------------------
+The ``vcm`` bench now breaks the buffer's loop at the gate of its PMOS shunt
+and combines a voltage and a current injection there. With the first cut's
+97 fF (8 x 8 um) compensation the margin was 18 degrees at tt: the crossover
+(2.6 MHz) sat on the second pole at vcm, where the shunt's drain, the wire
+and R1's own capacitance load a node held only by the follower's gm. The
+step settling that the first cut printed (1.6 % after 5 us) did not show
+it.
+
+A larger capacitor alone trades margin for impedance at 50 kHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - compensation
+     - pm_deg tt / ss_cold / ff_hot
+     - z50k_kohm at tt
+   * - 12 x 12 um
+     - 33.3 / 27.6 / 41.1
+     - 7.0
+   * - 18 x 18 um
+     - 50.8 / 45.4 / 57.1
+     - 12.9
+   * - 20 x 20 um
+     - 55.2 / 50.2 / 60.9
+     - 15.4
+
+Fix: 16 x 16 um (0.39 pF) in series with a 200 kohm rhigh, which puts a
+zero near 2 MHz: 70.6, 64.1 and 69.3 degrees and 10.7 kohm at 50 kHz
+(schematic). The extracted core gives 71.8, 66.4 and 70.8 degrees.
+
+Drawn core: wiring on the FCS mirror gates
+------------------------------------------
+The first drawing took every net between device rows to a Metal4 bus at the
+right edge. DRC and LVS were clean, but the extracted core's phase was
+92.08, 92.34 and 91.72 degrees, 1.7 degrees above the schematic, because
+internal nets carried 100 to 130 fF each (129 fF on db1, which moves the
+mirror pole from about 8 to 2.6 MHz).
+
+Fix, in three steps (``signoff run signoff/core.toml``, extracted):
+
+- internal nets on local Metal4 trunks, the edge bus for ports only: 90.71,
+  90.92 and 90.40 degrees, 27 fF on db1. One DRC error (M3.d, minimum area)
+  on tracks with a single stub was fixed by a minimum track length;
+- the dummy MIM ring, balanced rows and the tails under the pairs: 90.79,
+  91.01 and 90.48 degrees;
+- quiet tracks (supplies, bias, en) interleaved between signal tracks, which
+  cut the vo1 to vo2 coupling from 85 to 14 fF: 90.43, 90.60 and 90.16
+  degrees.
+
+A finger width off the 10 nm grid was found by a trial build with changed
+device sizes, and fixed in the script.
+
+Wide-metal spacing script against the kit's deck
+------------------------------------------------
+The first version of ``layout/rules.py`` checked each metal layer against its
+own wide part, as the kit's deck does. With the shielding that this implies,
+the gap between two wide lines 0.21 um apart is never seen: it measured 0
+where 1 was expected. The kit's ``run_drc.py --table=metal1`` misses the same
+pair (listed in signoff/pending as a find in the kit). The script now takes
+every space of the layer below the limit and keeps those that face a wide
+part.
+
+The first tests also let four planted slips through (a square metric, no
+wide-edge filter, no merge of markers, shapes read from the top cell only).
+Four tests were added: a narrow pair beside a distant wide line, diagonal
+corners, a stepped edge, and a tie in a placed subcell.
