@@ -34,7 +34,7 @@ layout:
 
 # shortest bench of each block, then the oscillator, at each crossing of the ranges
 CROSSINGS = ss_cold_hv ff_hot_lv ss_passives_bcs ff_passives_wcs sf_cold_lv sf_hot_hv fs_cold_lv fs_hot_hv
-CROSSING_BENCHES = fcs vcm dac ota detector restart osc
+CROSSING_BENCHES = fcs vcm dac ota detector preamp_ref restart osc
 crossings: layout
 	mkdir -p build/crossings
 	for corner in $(CROSSINGS); do \

@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from cirquad import measure, trim  # noqa: E402
+from cirquad import measure, netlist, trim  # noqa: E402
 
 T_ENABLE = 10e-6
 T_STEP = 3e-3
@@ -27,7 +27,7 @@ MIN_AMPLITUDE = 1e-3
 BENCH = """
 * SUPPLY AND ENABLE
 Vdd vdd 0 {{vdd}}
-Ven en_src 0 pwl(0 0 {t_en} 0 {t_en_rise} {{vdd}})
+Ven en_src 0 pwl({enable})
 Ren en_src en 10k
 Cen en 0 1p
 
@@ -51,14 +51,14 @@ Cvo1 vo1 0 {load_vo1:g}
 Cvo2 vo2 0 {load_vo2:g}
 Vio1 io1 0 0.6
 Vio2 io2 0 0.6
-
+{extra}
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 0.2u {t_stop} 0 0.5u
-wrdata {out} v(vo1) v(vo2) i(vio1) i(vio2) i(vdd)
+wrdata {out} v(vo1) v(vo2) i(vio1) i(vio2) i(vdd) {probes}
 .endc
 .end
 """
@@ -95,21 +95,34 @@ def bit_sources(code, vdd):
     return "\n".join(lines)
 
 
-def simulate(env, name, header, code, vdd, t_stop, aref_step, load_vo1=0.5e-12, load_vo2=0.5e-12):
+def upper_levels(env):
+    """The levels above the leaf cells; the drawn core comes extracted in the netlist."""
+    defined = netlist.subcircuit_names(Path(env["SIGNOFF_NETLIST"]).read_text())
+    return [cell for cell in ("core", "amp_loop", "cirquad") if cell not in defined]
+
+
+def simulate(env, name, header, code, vdd, t_stop, aref_step, load_vo1=0.5e-12, load_vo2=0.5e-12,
+             enable=None, extra="", probes=(), levels=None):
+    """One transient of the macro. extra holds more bench lines, probes more vectors to
+    write, and levels the files of upper levels that the bench replaces (name: path)."""
+    levels = levels or {}
     run = Path(env["SIGNOFF_DIR"]) / name
     run.mkdir(parents=True, exist_ok=True)
     out = run / "wave.txt"
     if out.exists():
         out.unlink()
+    if enable is None:
+        enable = [(0.0, 0.0), (T_ENABLE, 0.0), (T_ENABLE + 10e-9, 1.0)]
+    points = " ".join(f"{time:g} {level * vdd:g}" for time, level in enable)
     deck = [f"* cirquad oscillator, {name}", header,
-             f".include {env['SIGNOFF_NETLIST']}",
-             f".include {ROOT / 'cells' / 'core.spice'}",
-             f".include {ROOT / 'cells' / 'amp_loop.spice'}",
-             f".include {ROOT / 'cells' / 'cirquad.spice'}",
-             BENCH.format(t_en=T_ENABLE, t_en_rise=T_ENABLE + 10e-9, aref=AREF,
-                          t_step=T_STEP, t_step_rise=T_STEP + 10e-9, aref_step=aref_step,
-                          bits=bit_sources(code, vdd), t_stop=t_stop, out=out,
-                          load_vo1=load_vo1, load_vo2=load_vo2)]
+             f".include {env['SIGNOFF_NETLIST']}"]
+    deck += [f".include {levels.get(cell, ROOT / 'cells' / f'{cell}.spice')}"
+             for cell in upper_levels(env)]
+    deck.append(BENCH.format(enable=points, aref=AREF,
+                             t_step=T_STEP, t_step_rise=T_STEP + 10e-9, aref_step=aref_step,
+                             bits=bit_sources(code, vdd), t_stop=t_stop, out=out,
+                             load_vo1=load_vo1, load_vo2=load_vo2, extra=extra,
+                             probes=" ".join(probes)))
     (run / "run.sp").write_text("\n".join(deck))
     log = run / "run.log"
     with open(log, "w") as handle:
@@ -118,7 +131,7 @@ def simulate(env, name, header, code, vdd, t_stop, aref_step, load_vo1=0.5e-12, 
     text = log.read_text(errors="replace")
     if result.returncode != 0 or re.search(r"(?im)^\s*error|timestep too small|simulation interrupted", text):
         raise BenchError(f"ngspice failed in {run}, see {log}")
-    return measure.load_wrdata(out, ["v(vo1)", "v(vo2)", "i(vio1)", "i(vio2)", "i(vdd)"])
+    return measure.load_wrdata(out, ["v(vo1)", "v(vo2)", "i(vio1)", "i(vio2)", "i(vdd)"] + list(probes))
 
 
 def trim_frequency(env, header, code):

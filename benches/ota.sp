@@ -6,18 +6,27 @@ XPD pl pl vdd vdd sg13_lv_pmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 
 * INPUTS
 * The DC servo sets the input pair so that int sits where the loop holds it; its 1 Gohm, 1 F filter is open at every AC frequency.
-Vref refp 0 0.300
-Vrefn refn 0 0.295
-Vinn inn 0 0.338
+Vref refp 0 0.281
+Vrefn refn 0 0.319
+Vinn inn 0 0.638
+Vhold hold 0 0
 Esv sv 0 int 0 1
 Rsv sv svf 1G
 Csv svf 0 1
-Binp inp 0 V=0.343+(v(svf)-0.8)
+Binp inp 0 V=0.600+(v(svf)-0.9)
 
 * LOOP BROKEN AT THE SECOND STAGE GATE
-XOTA vdd 0 inp inn refp refn b fb int pl pi_ota
+XOTA vdd 0 inp inn refp refn b fb int pl hold start pi_ota
+Vstart start 0 0.6
 Vinj fb b dc 0 ac 1
-Cload int 0 20f
+
+* LOAD: THE IBC STEERING PAIR
+XNS1 vdd int s1 0 sg13_lv_nmos w=20u l=4u ad=5.8p as=5.8p pd=40.6u ps=40.6u
+XNS2 vdd vr s2 0 sg13_lv_nmos w=20u l=4u ad=5.8p as=5.8p pd=40.6u ps=40.6u
+XRD1 s1 st 0 rhigh w=1u l=670u b=0
+XRD2 s2 st 0 rhigh w=1u l=670u b=0
+Ist st 0 420n
+Vvr vr 0 0.9
 
 .control
 set num_threads=1

@@ -1,7 +1,7 @@
 .subckt cirquad vdd vss en ibias aref t0 t1 t2 t3 t4 t5 vo1 vo2 io1 io2
 XDAC vdd vss ibias en t0 t1 t2 t3 t4 t5 iba ibb ibv ibl trim_dac
 XCORE vdd vss vo1 vo2 io1 io2 vcmq iba ibb ibc ibv en core
-XLOOP vdd vss vo1 aref ibl ibc en amp_loop
+XLOOP vdd vss vo1 aref ibl iba ibb ibc en amp_loop
 
 * WIRE LOAD
 CWI ibc vss 10f

@@ -8,7 +8,10 @@ UNIT_OFFSET = 64  # bias is Iu*(64+code)
 F_MIN = 5e3
 F_MAX = 500e3
 TARGET = 50e3
-MAX_STEP = 4  # codes, for the corrective step
+# Codes, for the corrective step. At ss the frequency rises more slowly than the bias
+# (the pairs leave weak inversion): from code 32 at 42.36 kHz the prediction lands 7 codes
+# short, so the step must reach at least 7.
+MAX_STEP = 8
 
 
 class TrimError(ValueError):

@@ -202,3 +202,36 @@ The first tests also let four planted slips through (a square metric, no
 wide-edge filter, no merge of markers, shapes read from the top cell only).
 Four tests were added: a narrow pair beside a distant wide line, diagonal
 corners, a stepped edge, and a tie in a placed subcell.
+
+Simulator stall at the release
+------------------------------
+About one oscillator run in fifty stopped with "timestep too small, trouble
+with node en" at the moment the release's Schmitt inverter regenerated (tt,
+0 C, 1.32 V failed in the sign-off run at 85.6 us). With ``set ngdebug`` the
+log shows the solution turning NaN at that step; en is only the first node
+that the convergence test reads, and every shorter step then starts from the
+NaN iterate. The failing run passes with almost any change (the en source's
+resistance, one rhigh replaced by an ideal resistor, gmin, reltol), so single
+runs cannot judge a fix. A copy of the failing deck was run 96 to 192 times
+with the enable edge moved in 7 ns steps (0 to 1.3 us), 120 us each:
+
+.. list-table::
+   :header-rows: 1
+
+   * - variant
+     - stalled runs
+   * - as designed (1 pF on the Schmitt output hs)
+     - 3 of 144
+   * - the 1 Mohm rhigh before the Schmitt input replaced by a short
+     - 2 of 96
+   * - 5 pF on hs (ideal capacitor)
+     - 0 of 96
+   * - the bench's largest step 0.2 us instead of 0.5 us
+     - 0 of 96
+   * - 5 pF of NMOS gate on hs (20 x 20 um)
+     - 0 of 192
+
+Fix: the 20 x 20 um NMOS gate on hs. On a bench of the release alone (tt,
+0 C, 1.32 V) hs now falls from 1.2 to 0.12 V in 3.6 us instead of 1.0 us, and
+hold crosses half the supply 80.4 us after en instead of 78.9 us. The osc
+bench's largest step is left at 0.5 us.

@@ -96,18 +96,41 @@ def test_reversed_bit_order_changes_the_circuit():
     assert abs(reversed_frequency - 50e3) > 10e3
 
 
-def test_half_slope_circuit_correction_is_limited():
+def test_half_slope_circuit_corrected():
     # The prediction assumes half the real slope; the corrective step sees the
-    # measured slope (645 Hz a code) but may move at most MAX_STEP codes.
+    # measured slope (645 Hz a code) and moves 7 codes, within MAX_STEP.
     ideal = min(range(64), key=lambda code: abs(half_slope_circuit(code_to_bits(code)) - 50e3))
     assert ideal == 45
     assert predict_code(half_slope_circuit(code_to_bits(32)), 32) == 52
 
     result = trim(measured(half_slope_circuit))
+    assert result.code == ideal
     final = half_slope_circuit(code_to_bits(result.code))
+    assert BAND[0] <= final <= BAND[1]
+
+
+def test_steep_circuit_correction_is_limited():
+    # Frequency proportional to the code alone: the prediction lands far high and
+    # the corrective step may move at most MAX_STEP codes.
+    def steep_circuit(bits):
+        return F_START * (bias_units(bits) - 64) / 32
+
+    assert predict_code(steep_circuit(code_to_bits(32)), 32) == 52
+    result = trim(measured(steep_circuit))
     assert result.code == 52 - MAX_STEP
-    assert final == pytest.approx(F_START * 80 / 64)
-    assert abs(final - 50e3) / 50e3 > 0.03
+
+
+def test_sublinear_circuit_at_ss_lands_in_band():
+    # Figures of the ss trim at 27 C and 1.2 V: 42.36 kHz at code 32 and 47.80 kHz at
+    # the predicted code 49, a slope of 320 Hz a code where the procedure assumes 441.
+    def sublinear_circuit(bits):
+        code = bias_units(bits) - 64
+        return 42.36e3 + (47.80e3 - 42.36e3) * (code - 32) / 17
+
+    result = trim(measured(sublinear_circuit))
+    assert result.code_predicted == 49
+    assert result.code == 56
+    assert BAND[0] <= sublinear_circuit(code_to_bits(result.code)) <= BAND[1]
 
 
 def test_slope_step_known_answer():

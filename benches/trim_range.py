@@ -1,0 +1,26 @@
+#!/usr/bin/env python3
+
+import sys
+
+import osc
+from cirquad import measure, trim
+
+
+def main():
+    env = osc.environment()
+    header = osc.header_at(env["SIGNOFF_HEADER"], osc.TRIM_TEMP, osc.TRIM_VDD)
+    ends = {code: osc.trim_frequency(env, header, code) for code in (0, trim.CODE_MAX)}
+    low, high = ends[0], ends[trim.CODE_MAX]
+    print(f"f_code0_khz = {low / 1e3:.6g}")
+    print(f"f_code63_khz = {high / 1e3:.6g}")
+    print(f"range_khz = {(high - low) / 1e3:.6g}")
+    print(f"lsb_khz = {(high - low) / trim.CODE_MAX / 1e3:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (osc.BenchError, measure.MeasurementError, trim.TrimError) as error:
+        print(f"trim_range: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,43 +1,50 @@
 # cirquad
 
-cirquad is a 50 kHz quadrature sine oscillator hard macro for IHP SG13G2. It supplies the excitation and the I/Q reference for bioimpedance measurement in a wearable chip, from a 1.2 V rail on about 4.4 uA at typical (schematic, `signoff run`). The core is a single voltage differencing gain amplifier (VDGA) in the canonic quadrature oscillator with grounded passives only: one rhigh resistor R1 and two 10 pF cap_cmim capacitors. The frequency is set by sqrt(gmA gmB / C1 C2), so a PTAT bias keeps it flat over temperature and R1 only sets the damping that FCS-C cancels. A 6-bit trim DAC scales the bias of FCS-A and FCS-B together, and an amplitude loop holds vo1 at 30 mV peak.
+cirquad is a 50 kHz quadrature sine oscillator hard macro for IHP SG13G2. It supplies the excitation and the I/Q reference for bioimpedance measurement in a wearable chip, from a 1.2 V rail on about 5.5 uA at typical (`signoff run`, extracted core). The core is a single voltage differencing gain amplifier (VDGA) in the canonic quadrature oscillator with grounded passives only: one rhigh resistor R1 and two 10 pF cap_cmim capacitors. The frequency is set by sqrt(gmA gmB / C1 C2), so a PTAT bias keeps it flat over temperature and R1 only sets the damping that FCS-C cancels. A 6-bit trim DAC scales the bias of FCS-A and FCS-B together, and an amplitude loop holds vo1 at 30 mV peak.
 
-This is the first cut, on transistors (schematic). The layout of the core and the Verilog-A model are not built yet, and several limits are still missed at the slow and fast corners; signoff/pending lists every open item with its reason.
+The core (the VDGA with R1, C1 and C2) is drawn, DRC and LVS clean, and the oscillator's sign-off runs on its extracted netlist with the other blocks as schematics. The Verilog-A model, the trim on the model and the datasheet's final curves come next; signoff/pending lists every open item with its reason.
 
 ## Block diagram
 
 ```
                  t0..t5      en
                    |          |
- ibias (PTAT) -> trim_dac ----+--------------------------------+
-                   | iba ibb ibv              ibl              |
-                   v                           v               |
-            +-------------- core --------------+   +------ amp_loop ------+
-            |  fcs_a: iz = gmA (vw - vx)       |   | followers on vo1 and |
-            |        + io1 replica (from vx)   |   | its mean, h1 - h2    |
-            |  fcs_bc: ix = gmB (vz - vcmq)    |   | vs aref tap string,  |
-            |         copies to w and io2      |   | DDA Miller OTA (PI)  |
-            |         FCS-C loads w (1/gmC)    |<--+ IBC = floor + ctrl   |
-            |         vcmq stack, vcm follower | ibc +----------^---------+
-            |  R1: vo1 - vcm, C1: vo1, C2: vo2 |               |
-            +---+---------+---------+-----+----+          vo1, aref
-                |         |         |     |
-               vo1       vo2       io1   io2
+ ibias (PTAT) -> trim_dac ----+-----------------------------------------+
+                   | iba ibb ibv          ibl, iba, ibb                 |
+                   v                            v                       |
+            +-------------- core --------------+   +----------- amp_loop -----------+
+            |  fcs_a: iz = gmA (vw - vx)       |   | preamp: gain about 3 from a    |
+            |        + io1 replica (from vx)   |   |   resistor ratio, and its mean |
+            |  fcs_bc: ix = gmB (vz - vcmq)    |   | followers on both, h1 - h2     |
+            |         copies to w and io2      |   |   against an aref tap string   |
+            |         FCS-C loads w (1/gmC)    |   | pi_ota: DDA Miller OTA (PI)    |
+            |         vcmq stack, vcm buffer   |   | replica: IBC_rep from R1/4 and |
+            |  R1: vo1 - vcm, C1: vo1, C2: vo2 |<--+   an FCS-B copy; IBC in 0.7..1.5|
+            |  (drawn, extracted)              |ibc| release: rhigh-MIM delay and   |
+            +---+---------+---------+-----+----+   |   Schmitt, holds the start     |
+                |         |         |     |        +-------------^------------------+
+               vo1       vo2       io1   io2                 vo1, aref
 ```
+
+![drawn core](doc/core_layout.png)
+
+The drawn core, 266.7 x 243.4 um (64921 um2): C1 and C2 as four 5 pF MIM devices in a 2 x 2 common centroid with a dummy ring, the FCS pairs in one common-centroid row with dummies, R1 as straight rhigh segments, and the mirrors in one N-well (`make layout`, picture by layout/plot.py).
 
 ## Pins
 
 | pin | direction | function |
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
-| en | input | CMOS level; high runs the macro, low parks every node and gates every bias |
+| en | input | CMOS level; high runs the macro, low parks every node and gates every bias; the amplitude loop holds its start state for about 80 us after en rises |
 | ibias | input | PTAT reference current, 100 nA at 27 C, sunk by the macro |
-| aref | input | amplitude reference, 0.6 V for 30 mV peak; the amplitude follows about sqrt(aref) |
+| aref | input | amplitude reference, 0.6 V for 30 mV peak |
 | t0..t5 | input | trim code, CMOS levels, t0 the LSB; IBA = IBB = Iu (64 + code) |
 | vo1, vo2 | output | voltage outputs in quadrature (vo2 lags vo1 by 90 degrees), high impedance, trimmed with 0.5 pF each |
 | io1, io2 | output | current outputs in quadrature (io1 leads io2), class A, into a node held near 0.6 V |
 
-The trim must be done with the service loads connected: 0.5 pF (a CMOS gate) on vo1 and vo2, and io1 and io2 into their load. After trim, the load on vo1 may change by at most 60 fF (or 30 fF on each of vo1 and vo2), which moves the frequency by at most 0.3 %, the part of the frequency budget left after the trim residual and the measurement. The `load` bench (schematic, `make blocks`) gives -0.29 % (tt), -0.27 % (ss_cold) and -0.32 % (ff_hot) for +64 fF on vo1.
+The trim must be done with the service loads connected: 0.5 pF (a CMOS gate) on vo1 and vo2, and io1 and io2 into their load. After trim, the load on vo1 may change by at most 60 fF (or 30 fF on each of vo1 and vo2), which moves the frequency by at most 0.3 %, the part of the frequency budget left after the trim residual and the measurement (`load` bench, see the datasheet).
+
+The macro has no clocked logic: the trim bits drive the DAC's switches directly, and en gates the bias and starts the release delay. The specification's logic checks (reset test, digital flow, logic fault) therefore do not apply to this macro.
 
 ## Results
 
@@ -62,31 +69,32 @@ The trim must be done with the service loads connected: 0.5 pF (a CMOS gate) on 
 Figures from `signoff run signoff/cirquad.toml, 2026-12-24`, schematic netlists (no layout is extracted yet). A cell gives the range over the points that the row runs at that corner (supply and temperature points, or mismatch samples). A row that misses or gives no figure somewhere is listed in signoff/pending.
 <!-- end of results -->
 
-Design figures of the block benches (`make blocks`, schematic, not bound by the limits) are in the datasheet, doc/datasheet.rst.
+Design figures of the block benches (`make blocks`, not bound by the limits) are in the datasheet, doc/datasheet.rst. The crossings of the specification's ranges that the three corners leave out are recorded in doc/crossings.rst.
 
 ## Using the project
 
-Tools: ngspice 45 with the IHP SG13G2 PDK under $PDK_ROOT, Python 3.11 with numpy and pytest (matplotlib for the plot), GNU make, and `signoff`, the sign-off command that judges every limit. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+Tools: ngspice 45 with the IHP SG13G2 PDK under $PDK_ROOT (PDK=ihp-sg13g2), Python 3.11 with numpy, pytest, gdstk and the klayout module (matplotlib for the plot), KLayout, Magic and Netgen for the core's checks, GNU make, and `signoff`, the sign-off command that judges every limit. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Simulate the oscillator at typical and write a plot of vo1 and vo2 (doc/vo1_vo2_tt.png):
 
     make sim
 
-Run the tests and the sign-off (this is what CI runs, after installing pytest and rebuilding the gm/ID tables):
+Run the tests, draw the core and run the sign-off of every configuration (this is what CI runs, after installing its Python packages and rebuilding the gm/ID tables):
 
     make check
 
-Other targets: `make gmid` rewrites the gm/ID tables in cirquad/gmid/ from ngspice sweeps at the three corners, and `make blocks` runs each block bench at each corner.
+Other targets: `make layout` draws the core into build/gds/core.gds and its picture, `make gmid` rewrites the gm/ID tables in cirquad/gmid/ from ngspice sweeps at the three corners, `make blocks` runs each block bench at each corner, and `make crossings` runs the shortest bench of each block and the oscillator at the eight crossings.
 
-CPU: one osc point (trim at 27 C and 1.2 V, then the run from the enable edge with the aref step) takes about 34 s of one core: a whole sign-off run used 18 min 42 s of CPU for its 33 osc points and three short OTA decks. The whole of .ci/run took 2 min 48 s of wall time on 8 cores in a clean clone with an empty HOME (measured on 2026-12-24).
+CPU_LINE
 
 ## Layout of the repository
 
 | path | contents |
 |---|---|
-| cells/ | one SPICE subcircuit a file: fcs_a, fcs_bc, core, trim_dac, pi_ota, amp_loop, cirquad |
-| benches/ | osc and load (command benches), ota, fcs, dac, vcm, detector, vcmq (decks) |
-| cirquad/ | trim procedure, measurements, gm/ID sweep, results table and plot scripts |
-| tests/ | pytest tests, with their own inputs in tests/cases/ |
-| signoff/ | the sign-off configuration, the copy of the locked limits, and the pending list |
-| doc/ | datasheet, design review table, design failures |
+| cells/ | one SPICE subcircuit a file: fcs_a, fcs_bc, core (with the drawn core's device list), trim_dac, preamp, pi_ota, replica, release, amp_loop, cirquad |
+| layout/ | core.py (the drawn core, kit PCells placed and wired with gdstk), pcell.py (one PCell a KLayout run), plot.py (the picture), rules.py (LU.b and wide-metal spacing measured on the GDS) |
+| benches/ | osc, restart, clamp, load, trim_range and vcm (command benches); resonator, ota, fcs, dac, detector, preamp_ref, vcmq (decks) |
+| cirquad/ | trim procedure, measurements, loop-gain and netlist helpers, gm/ID sweep, results table and plot scripts |
+| tests/ | pytest tests, with their own inputs in tests/cases/ and the planted faults in tests/faults/ |
+| signoff/ | the configurations (cirquad.toml, the oscillator; core.toml, the drawn core; crossings.toml, the crossings of the ranges), the copies of the locked limits, and the pending list |
+| doc/ | datasheet, design review table, design failures, crossings, plots |
