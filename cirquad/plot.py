@@ -20,7 +20,7 @@ def main(wave, png):
         axis.plot(t, data["v(vo2)"] * 1e3, label="vo2", lw=0.8)
         axis.set_ylabel("mV")
         axis.grid(True, lw=0.3)
-    whole.set_title("cirquad at tt, from the enable edge (schematic)")
+    whole.set_title("cirquad at tt, from the enable edge (extracted core)")
     whole.legend(loc="lower right")
     zoom.set_xlim(2.9, 2.96)
     inside = (t >= 2.9) & (t <= 2.96)

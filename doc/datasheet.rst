@@ -6,9 +6,12 @@ bioimpedance excitation and I/Q demodulation in a wearable chip. It gives two
 voltage outputs and two current outputs in quadrature from a 1.2 V supply,
 with a 6-bit frequency trim and an amplitude loop.
 
-Every figure below comes from schematic simulation (ngspice, kit models, no
-layout extracted). Figures of the sign-off run name that run; figures of the
-block benches come from ``make blocks``.
+Every figure below comes from ngspice with the kit's models. Figures of the
+oscillator come from ``signoff run signoff/cirquad.toml`` of 2026-12-25, on
+the extracted core (the VDGA with R1, C1 and C2, drawn) with the other blocks
+as schematics; figures of the block benches come from ``make blocks`` of the
+same day, on schematics except the vcm bench, which runs on the extracted
+core.
 
 Operation
 ---------
@@ -21,9 +24,14 @@ around the resonator just cancels the loss in R1.
 - the FCS pairs run from the trim DAC, IBA = IBB = Iu (64 + code), on the
   PTAT reference, so f0 is proportional to the DAC scale and flat over
   temperature to first order
-- the amplitude loop compares the difference of two followers (on vo1 and on
-  its low-passed mean) with a tap difference of an rhigh string on aref, and a
-  PI integrator sets IBC
+- the amplitude loop amplifies vo1 in a preamplifier whose gain is a ratio of
+  rhigh resistors, compares the difference of two followers (on the
+  preamplifier's output and on its low-passed mean) with a tap difference of
+  an rhigh string on aref, and a PI integrator steers IBC within a window set
+  by a damping replica of R1 and FCS-B
+- a start sequence holds the loop for about 80 us after en rises (44 to
+  126 us over the corners), so that nothing winds up while the resonator
+  starts
 
 Pins
 ----
@@ -80,11 +88,12 @@ Production trim runs at 27 C and 1.2 V with the service loads connected.
    code1 = round(96 x 50 kHz / f32 - 64).
 3. Set code1 and measure f1.
 4. Correct once with the slope between the two measurements,
-   (f1 - f32) / (code1 - 32), by at most 4 codes.
+   (f1 - f32) / (code1 - 32), by at most 8 codes.
 
 A missing, unreadable or out-of-range measurement, or a predicted code
 outside 0..63, stops the procedure with an error (cirquad/trim.py). One code
-is at most 1.6 % of f0 (0.8 % residual).
+is at most 0.85 % of f0 (0.43 kHz at ff_hot, ``trim_range`` bench), so the
+residual after the corrective step is about half of that where the slope holds.
 
 Electrical characteristics
 --------------------------
@@ -99,26 +108,87 @@ its value at each corner. The main figures at tt (1.2 V, 27 C) are:
      - value at tt
      - source
    * - frequency after trim
-     - 50.05 kHz (code 36)
-     - ``signoff run``, schematic
+     - 49.85 kHz (code 39)
+     - ``signoff run``, extracted core
    * - untrimmed frequency at code 32
-     - 50.05U kHz
-     - ``signoff run``, schematic
+     - 47.29 kHz
+     - ``signoff run``, extracted core
    * - vo1 amplitude
-     - 30.2 mV peak
-     - ``signoff run``, schematic
+     - 29.8 mV peak (28.1 to 31.6 over five mismatch samples)
+     - ``signoff run``, extracted core
    * - THD of vo1
-     - 0.69 %
-     - ``signoff run``, schematic
+     - 0.37 %
+     - ``signoff run``, extracted core
    * - phase vo1 to vo2, io1 to io2
-     - 91.1, 89.8 degrees
-     - ``signoff run``, schematic
+     - 90.01, 89.46 degrees
+     - ``signoff run``, extracted core
    * - start-up to 90 %
-     - 0.056 ms
-     - ``signoff run``, schematic
+     - 0.60 ms
+     - ``signoff run``, extracted core
+   * - restart after 5 us of en low
+     - 0.050 ms
+     - ``signoff run``, extracted core
    * - supply current (with the 100 nA bias)
-     - 4.38 uA
-     - ``signoff run``, schematic
+     - 5.47 uA
+     - ``signoff run``, extracted core
+
+Untrimmed frequency and trim range
+----------------------------------
+
+Reported, not bound. The untrimmed frequency is the osc bench's first trim
+measurement (code 32, 27 C, 1.2 V, service loads) over the nominal run and
+five mismatch samples a corner (``signoff run``, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - nominal (kHz)
+     - over five samples (kHz)
+     - trimmed code, nominal and samples
+   * - tt
+     - 47.29
+     - 45.54 to 49.49
+     - 39; 33 to 45
+   * - ss_cold
+     - 42.42
+     - 40.87 to 44.36
+     - 56; 49 to 61
+   * - ff_hot
+     - 52.90
+     - 50.95 to 55.43
+     - 25; 20 to 30
+
+Over the three corners and their samples the untrimmed frequency spans 40.9 to
+55.4 kHz, -18 % to +11 % about 50 kHz. The trim range (``trim_range``
+bench, ``make blocks``, 27 C and 1.2 V, extracted core) is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code 0 (kHz)
+     - code 63 (kHz)
+     - range (kHz)
+     - mean step (kHz a code)
+   * - tt
+     - 34.39
+     - 58.09
+     - 23.70
+     - 0.376
+   * - ss_cold
+     - 30.89
+     - 52.10
+     - 21.21
+     - 0.337
+   * - ff_hot
+     - 38.29
+     - 65.11
+     - 26.82
+     - 0.426
+
+At ss_cold the lowest sample (40.87 kHz untrimmed) needed code 61 of 63; that
+corner has the least room.
 
 Block figures
 -------------
@@ -130,7 +200,7 @@ Block figures
      - tt
      - ss_cold
      - ff_hot
-   * - gmA at 213 nA (uS)
+   * - gmA at code 32 (uS)
      - 2.88
      - 3.08
      - 2.54
@@ -138,30 +208,84 @@ Block figures
      - 0.96
      - 0.96
      - 0.97
-   * - vcm - vcmq (mV)
-     - 3.6
-     - -3.2
-     - 10.0
-   * - vcm impedance at 50 kHz (kohm)
-     - 5.0
-     - 4.7
-     - 6.2
-   * - detector reading at 30 mV (mV), taps 5.05 mV
-     - 4.19
-     - 4.60
-     - 3.52
+   * - vcm - vcmq (mV), extracted core
+     - 3.7
+     - -2.7
+     - 9.7
+   * - vcm impedance at 50 kHz (kohm), extracted core
+     - 11.5
+     - 12.3
+     - 11.8
+   * - vcm buffer phase margin (deg), extracted core
+     - 71.8
+     - 66.4
+     - 70.8
    * - vcmq move after the aref step (mV)
-     - 0.78
-     - 0.03
-     - 0.65
+     - 1.02
+     - 0.85
+     - 1.17
    * - OTA phase margin in its PI feedback (deg)
-     - 97.6
-     - 97.6
-     - 97.9
+     - 104.4
+     - 105.6
+     - 107.6
    * - DAC worst DNL (LSB)
      - -0.01
      - -0.01
-     - 0.05
+     - 0.03
+   * - frequency shift for +64 fF on vo1 after trim (%)
+     - -0.28
+     - -0.26
+     - -0.31
+   * - preamplifier reference after start-up (mV, nUT ln 8)
+     - 70.6
+     - 61.9
+     - 84.0
+
+Detector
+--------
+
+The reading is h1 - h2 with the loop open (``detector`` bench, ``make
+blocks``, schematic), a sine on vo1 about the resonator's DC level:
+
+.. list-table::
+   :header-rows: 1
+
+   * - vo1 amplitude (mV)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 0
+     - 0.07
+     - -0.49
+     - 0.09
+   * - 10
+     - 5.8
+     - 4.5
+     - 4.6
+   * - 20
+     - 20.1
+     - 17.1
+     - 16.7
+   * - 30
+     - 38.2
+     - 32.9
+     - 33.2
+   * - 40
+     - 57.1
+     - 49.1
+     - 51.4
+   * - 50
+     - 75.4
+     - 64.3
+     - 69.9
+
+The tap difference is 36.7 mV at every corner. With a behavioural resonator
+in place of the core, the loop balances at 29.7 mV (tt), 32.9 (ss_cold) and
+32.4 (ff_hot). Over 20 fixed mismatch seeds at tt (``signoff sim
+signoff/cirquad.toml detector --corner tt --samples 20``) the balance point
+spans 28.5 to 31.6 mV with a mean of 30.0 mV and a sigma of 0.98 mV, 3.3 % of
+30 mV (the plan's target is at most 5 %). This is the detector and OTA offset
+referred to the vo1 amplitude; it binds no row.
 
 Waveform
 --------
@@ -169,12 +293,10 @@ Waveform
 .. image:: vo1_vo2_tt.png
 
 vo1 and vo2 at tt from the enable edge, with the aref step at 3 ms
-(``make sim``, schematic).
+(``make sim``, or ``signoff run``; extracted core, other blocks schematic).
 
 Not yet available
 -----------------
 
-The drawn core, its extraction and the Verilog-A model are not built. The
-limits still missed are listed in signoff/pending: drift at the corners'
-extreme supply and temperature, the amplitude spread with mismatch, and the
-model rows.
+The Verilog-A model, the trim on the model across mismatch, and the
+datasheet's final curves are not built yet; signoff/pending lists them.

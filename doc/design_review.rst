@@ -1,14 +1,18 @@
 Design review
 =============
 
-The plan was reviewed before design by working concrete cases through it by
-hand (headroom, range, stability and start-up at the worst corner, budgets).
-The table keeps each finding, its fix and the test or run that covers it in
-this project. A second reading of the plan added the cases R1 to R3. "Covered"
-names a bench or test that exists and runs; where that run still misses a
-limit, the row in signoff/pending says so. Every figure here comes from a
-schematic run of the bench named beside it (``signoff run`` for the osc and
-ota rows, ``make blocks`` for the block benches).
+The plan was reviewed before design by working concrete cases through it
+(headroom, range, stability and start-up at the worst corner, budgets). The
+table keeps each finding, its fix and the test or run that covers it in this
+project. A second reading of the plan added the cases R1 to R3; the review of
+the first cut added R4 to R7 and SR1 to SR5. "Covered" names a bench or test
+that exists and runs; where that run still misses a figure, signoff/pending
+says so. Figures of the osc, restart, clamp, ota, vcm and preamp_ref benches
+come from ``signoff run signoff/cirquad.toml`` of 2026-12-25, on the
+extracted core with the other blocks as schematics; figures of the other block
+benches from ``make blocks`` of the same day (the vcm bench on the extracted
+core, the rest on schematics); core_phase from ``signoff run
+signoff/core.toml`` (extracted).
 
 .. list-table::
    :header-rows: 1
@@ -55,10 +59,11 @@ ota rows, ``make blocks`` for the block benches).
      - Detector and OTA offsets enter the amplitude about 2.5 times; FCS-B's
        offset also entered through vz's DC level.
      - likely misses amplitude with mismatch
-     - The second follower reads vo1's own low-passed mean, so FCS-B's offset
-       cancels. The input devices are not yet large enough: the spread at tt is
-       14 to 35 mV over five samples.
-     - osc ``amp_mv`` with 5 samples at each corner (listed in pending)
+     - The second follower reads the preamplifier's own low-passed output, so
+       FCS-B's offset and the preamplifier's cancel; the preamplifier raises
+       the reading at 30 mV to 33 to 38 mV (see R5).
+     - osc ``amp_mv`` with 5 samples at each corner: 28.1 to 31.6 mV (tt),
+       29.2 to 33.2 (ss_cold), 29.7 to 37.1 (ff_hot)
    * - DR6
      - A model with small-signal gm reads 4 to 6 % high, against a 3 % limit.
      - likely misses model_agreement
@@ -69,30 +74,30 @@ ota rows, ``make blocks`` for the block benches).
      - Code 32 sized without compression and loads gives 45 kHz at tt.
      - margin risk on freq_trimmed
      - Iu was set with the 0.5 pF loads and the loop at 30 mV: code 32 gives
-       48.5 kHz at tt, and the trim lands on codes 36 (tt), 50 (ss_cold) and
-       22 (ff_hot), inside 0..63 with room for mismatch.
+       47.3 kHz at tt (extracted core), and the trim lands on codes 39 (tt),
+       56 (ss_cold) and 25 (ff_hot); over five mismatch samples a corner the
+       codes span 20 to 61, inside 0..63.
      - osc ``code`` and ``f_untrimmed_khz`` at each corner
    * - DR8
      - A fixed floor with 2 to 6 times excess gain lets the envelope grow to
        several times its final value; the integrator then winds up.
      - margin risk on t90, ripple
-     - With en low the integrator is held at a start level from a replica of
-       the control device, the floor is 25 nA, and h1 has a clamp referred to a
-       third follower. At ss_cold the kick at enable still drives the
-       integrator to its limit, and t90 is 1.58 ms.
-     - osc ``t90_ms``, ``ripple_pct``, ``overshoot_pct`` at every corner
-       (listed in pending)
+     - Replaced by the start sequence and the damping replica of R4 and SR2:
+       IBC is held between a floor and a limit that track the replica.
+     - osc ``t90_ms`` (at most 0.97 ms), ``ripple_pct`` (at most 2.5 %),
+       ``overshoot_pct`` (at most 17.9 %) over every point and sample
    * - DR9
      - Q does not filter harmonics; about 1 % THD at tt from the FCS pairs, and
        detector ripple through the proportional path adds HD2.
      - margin risk on the THD stretch
      - A pole near 10 kHz in the proportional path (CP across RZ).
-     - osc ``thd_pct`` every corner (0.84 % at tt)
+     - osc ``thd_pct`` every corner (0.37 % at tt, at most 1.34 % over every
+       point and sample)
    * - DR10
      - Budget arithmetic slips (supply sum, growth time constant).
      - none
      - Corrected in the budget.
-     - osc ``idd_ua`` at tt (4.38 uA with the 100 nA bias)
+     - osc ``idd_ua`` at tt (5.47 uA with the 100 nA bias)
    * - R1
      - Envelope overshoot needs one definition: the peak of the envelope after
        the aref step against the settled values before and after it.
@@ -118,3 +123,90 @@ ota rows, ``make blocks`` for the block benches).
        the aref step; an envelope above 90 % from its first whole cycle gives
        that cycle's time.
      - ``test_t90_takes_last_crossing``, ``test_t90_above_from_first_cycle``
+   * - R4
+     - ss, 0 C, 1.32 V: the enable kick wound the integrator past the
+       oscillation condition and the resonator was dead from 0.2 to 3.3 ms;
+       drift read +6.95 % on a 3 mV signal and t90 was 1.58 ms at ss_cold.
+     - blocks drift, startup, amplitude
+     - A start sequence (cells/release.spice): for about 80 us after en rises
+       int is held at a start level from the damping replica, the hold nodes
+       are tied, the taps shorted and the OTA closed around int; IBC is
+       bounded by the replica.
+     - osc ``t90_ms`` at every point and sample (at most 0.97 ms); the ss,
+       0 C, 1.32 V point now oscillates at 28.6 mV with +3.67 % drift;
+       ``restart`` row (0.050, 0.067, 0.252 ms); the crossings
+       (doc/crossings.rst, t90 at most 0.65 ms)
+   * - R5
+     - Amplitude 14.2 to 35.4 mV over five samples at tt: a 4 to 6 mV reading
+       against about 2.5 mV of detector and OTA offset.
+     - blocks amplitude
+     - A preamplifier before the followers, its gain a ratio of rhigh
+       resistors, raises the reading at 30 mV to 38.2 mV (tt), 32.9 (ss_cold)
+       and 33.2 (ff_hot); follower sinks at 1/120 um instead of 1/40 um and
+       the OTA's mirror degenerated by 0.1 V.
+     - osc ``amp_mv`` with 5 samples at each corner (28.1 to 37.1 mV over all);
+       ``detector`` bench with 20 mismatch seeds at tt (``--samples 20``:
+       sigma 0.98 mV, 3.3 % of 30 mV)
+   * - R6
+     - vo1 led vo2 by 91.1 degrees at every corner on the schematic.
+     - margin risk on phase
+     - Cause named on a small-signal bench of the core: FCS-B's mirror poles
+       (2.92 degrees of lag) and the x node's conductance (1.44 of lead). The
+       PMOS devices of FCS-B went to 4/2 um (failure notes, 'vo2 lagged vo1 by
+       91.5 degrees').
+     - ``resonator`` bench, row core_phase (extracted: 90.43, 90.60, 90.16
+       degrees); osc ``phase_deg`` (extracted core: 90.01, 89.91, 89.90)
+   * - R7
+     - The vcm buffer's local loop had no stability figure.
+     - gap in the evidence
+     - The ``vcm`` bench breaks the loop at the shunt's gate (voltage and
+       current injection); a zero in the compensation (16 x 16 um MIM with
+       200 kohm) gives the margin.
+     - row vcm_phase_margin (extracted core: 71.8, 66.4, 70.8 degrees); the
+       same row at the eight crossings in signoff/crossings.toml (65.7 to
+       76.4)
+   * - SR1
+     - A gain of 4 from a weak-inversion gm ratio clips at 16 to 20 mV, so the
+       loop would settle near 15 to 18 mV.
+     - blocks amplitude
+     - rhigh loads and a tail of 8 nUT ln 8 / RB from a self-biased reference
+       with a start-up trickle; the gain is a resistor ratio.
+     - ``detector`` bench, reading against 0 to 50 mV at every corner and
+       crossing (75.4 mV at 50 mV, tt: no clipping); row preamp_start (70.6,
+       61.9, 84.0 mV) with the planted fault tests/faults/startup_trickle.patch
+   * - SR2
+     - A fixed start level cannot keep the excess gain between 1.5 and 4 over
+       the corners.
+     - blocks startup, ripple
+     - The start level and the IBC window come from a damping replica (IBA
+       through a quarter of R1, read by an FCS-B copy); vo1 and vo2 parked
+       with en low; release 77 us (tt), 126 (ss_cold), 44 (ff_hot).
+     - osc ``t90_ms`` at every corner; ``restart`` row; ``clamp`` bench
+       ``release_us``
+   * - SR3
+     - The PI's large-signal rate (about one IBC a ms) makes the travel from
+       the floor to the clamp take 1.2 to 2.6 ms.
+     - blocks startup, ripple
+     - IBC is a floor of 8 replica units and 16 more steered by int, so the
+       integrator only trims around the replica.
+     - ``clamp`` bench: int held at each rail for 0.3 ms; rows
+       recover_from_upper_limit (0.61, 0.73, 0.36 ms) and recover_from_floor
+       (0.46, 0.60, 0.49 ms)
+   * - SR4
+     - Tying the hold nodes while the taps differ leaves the OTA saturated for
+       the whole hold, and IBC drops about 20 % at release.
+     - margin risk on startup
+     - During the hold the taps are shorted, the OTA's tails are cut, its
+       Miller node is held by a replica of the second stage and int is tied
+       to the start level.
+     - ``clamp`` bench ``ibc_move_20us_pct``: 32 % (tt), 38 (ss_cold), 61
+       (ff_hot) against the 2 % asked, from the loop's proportional response
+       to the amplitude grown during the hold (about 100 mV peak at tt);
+       listed in signoff/pending
+   * - SR5
+     - An 82 x 82 um cap_cmim breaks the kit's 5625 um2 limit a MIM device.
+     - blocks DRC
+     - C1 and C2 as two 57.26 x 57.26 um devices each (5 pF, 3279 um2) in a
+       2 x 2 common centroid with a dummy ring; the schematic repeats the
+       instances.
+     - ``signoff run signoff/core.toml``: DRC zero errors, LVS match
