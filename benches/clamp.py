@@ -135,14 +135,9 @@ def main():
         "amp_end_down_mv": float(env_vo1[during_down][-1]) * 1e3,
         "recover_down_ms": settle_time(t_env, env_vo1, PULL_DOWN[1], T_STOP, reference) * 1e3,
     }
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    osc.report(figures)
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (osc.BenchError, measure.MeasurementError) as error:
-        print(f"clamp: {error}", file=sys.stderr)
-        sys.exit(1)
+    osc.run("clamp", main)

@@ -2,8 +2,6 @@
 # Frequency shift when the vo1 load grows by the amount the trim budget leaves
 # (0.3 % of f), after trimming with the 0.5 pF service loads connected.
 
-import sys
-
 import osc
 from cirquad import measure, trim
 
@@ -30,8 +28,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (osc.BenchError, measure.MeasurementError, trim.TrimError) as error:
-        print(f"load: {error}", file=sys.stderr)
-        sys.exit(1)
+    osc.run("load", main)

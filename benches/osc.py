@@ -95,6 +95,21 @@ def bit_sources(code, vdd):
     return "\n".join(lines)
 
 
+def report(figures):
+    """Print each figure as signoff reads it."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def run(name, main):
+    """Exit with main's status, or with 1 and the reason when a run or a measurement fails."""
+    try:
+        sys.exit(main())
+    except (BenchError, measure.MeasurementError, trim.TrimError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
 def upper_levels(env):
     """The levels above the leaf cells; the drawn core comes extracted in the netlist."""
     defined = netlist.subcircuit_names(Path(env["SIGNOFF_NETLIST"]).read_text())
@@ -186,14 +201,9 @@ def main():
         "code": code,
         "f_untrimmed_khz": result.f_untrimmed / 1e3,
     }
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    report(figures)
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (BenchError, measure.MeasurementError, trim.TrimError) as error:
-        print(f"osc: {error}", file=sys.stderr)
-        sys.exit(1)
+    run("osc", main)

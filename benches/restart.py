@@ -45,14 +45,9 @@ def main():
         "amp_before_mv": before * 1e3,
         "amp_final_mv": final * 1e3,
     }
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    osc.report(figures)
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (osc.BenchError, measure.MeasurementError) as error:
-        print(f"restart: {error}", file=sys.stderr)
-        sys.exit(1)
+    osc.run("restart", main)

@@ -1,9 +1,7 @@
 #!/usr/bin/env python3
 
-import sys
-
 import osc
-from cirquad import measure, trim
+from cirquad import trim
 
 
 def main():
@@ -19,8 +17,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (osc.BenchError, measure.MeasurementError, trim.TrimError) as error:
-        print(f"trim_range: {error}", file=sys.stderr)
-        sys.exit(1)
+    osc.run("trim_range", main)

@@ -53,7 +53,8 @@ Pins
      - 100 nA PTAT (at 27 C), sunk by the macro
    * - aref
      - analog in
-     - 0.6 V for 30 mV peak on vo1; about sqrt(aref) above that
+     - 0.6 V for 30 mV peak on vo1; 0.864 V gives 1.28 to 1.29 times that
+       (osc bench, aref step at 3 ms)
    * - t0..t5
      - digital in
      - trim code, t0 the LSB

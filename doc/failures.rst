@@ -298,5 +298,12 @@ the hold the resonator grows open loop to about 100 mV peak, the followers
 read that at once after the release, and the OTA's full tail current through
 the 30 Mohm proportional resistor moves int by about 0.45 V. It is loop
 action on a real error, not windup of the hold, and start-up, restart and the
-two recovery rows are met at every corner. Not fixed; listed in
-signoff/pending.
+two recovery rows are met at every corner.
+
+An estimate, not a run: into CI (10 pF) alone the OTA's 17 nA would still move
+int by 34 mV in 20 us, 2.6 % of IBC at the 530 nA a volt that the clamp bench
+shows at tt (IBC fell 238 nA for 0.45 V of int). So 2 % needs the
+proportional step gone (the envelope loop's zero moves from 0.5 kHz toward
+16 kHz for RZ near 1 Mohm) and a slower integrator, which lengthens the
+recovery from the limits. No circuit
+change was tried; listed in signoff/pending.

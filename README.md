@@ -95,7 +95,7 @@ Run the tests, draw the core and run the sign-off of every configuration (this i
 
 Other targets: `make layout` draws the core into build/gds/core.gds and its picture, `make gmid` rewrites the gm/ID tables in cirquad/gmid/ from ngspice sweeps at the three corners, `make blocks` runs each block bench at each corner, and `make crossings` runs the shortest bench of each block and the oscillator at the eight crossings.
 
-CPU: one osc point (the trim's two runs at 27 C and 1.2 V, then the run from the enable edge with the aref step) took 105 s of one core with the core as a schematic and 151 s with the extracted core (benches/osc.py run alone at tt under /usr/bin/time, 2026-12-25, while other runs shared the machine). The sign-off run of signoff/cirquad.toml used 119 min of CPU and 19 min 35 s of wall time on 8 cores, shared with the crossings. The whole of .ci/run took CI_WALL of wall time on 8 cores in a clean clone with an empty HOME (CI_DATE).
+CPU: one osc point (the trim's two runs at 27 C and 1.2 V, then the run from the enable edge with the aref step) took 105 s of one core with the core as a schematic and 151 s with the extracted core (benches/osc.py run alone at tt under /usr/bin/time, 2026-12-25, while other runs shared the machine). The sign-off run of signoff/cirquad.toml used 119 min of CPU and 19 min 35 s of wall time on 8 cores, shared with the crossings. The whole of .ci/run took 17 min 12 s of wall time (116 min of CPU) on 8 cores in a clean clone with an empty HOME (measured on 2026-12-25).
 
 ## Layout of the repository
 
