@@ -202,7 +202,8 @@ signoff/core.toml`` (extracted).
      - ``clamp`` bench ``ibc_move_20us_pct``: 32 % (tt), 38 (ss_cold), 61
        (ff_hot) against the 2 % asked, from the loop's proportional response
        to the amplitude grown during the hold (about 100 mV peak at tt);
-       listed in signoff/pending
+       three attempts with a larger CP gave 5.8 to 6.5 % at tt; listed in
+       signoff/pending
    * - SR5
      - An 82 x 82 um cap_cmim breaks the kit's 5625 um2 limit a MIM device.
      - blocks DRC

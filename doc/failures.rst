@@ -300,10 +300,43 @@ the 30 Mohm proportional resistor moves int by about 0.45 V. It is loop
 action on a real error, not windup of the hold, and start-up, restart and the
 two recovery rows are met at every corner.
 
-An estimate, not a run: into CI (10 pF) alone the OTA's 17 nA would still move
-int by 34 mV in 20 us, 2.6 % of IBC at the 530 nA a volt that the clamp bench
-shows at tt (IBC fell 238 nA for 0.45 V of int). So 2 % needs the
+An estimate: into CI (10 pF) alone the OTA's 17 nA would still move
+int by 34 mV in 20 us (at tt IBC fell 238 nA for 0.45 V of int, so about
+18 nA, 2.6 % of IBC, on a linear reading). So 2 % needs the
 proportional step gone (the envelope loop's zero moves from 0.5 kHz toward
 16 kHz for RZ near 1 Mohm) and a slower integrator, which lengthens the
-recovery from the limits. No circuit
-change was tried; listed in signoff/pending.
+recovery from the limits.
+
+Attempts, each a ``clamp`` bench run at tt on a copy of the cells with CP
+(across RZ, 0.5 pF, 18 x 18 um) enlarged, which slows the proportional step
+(RZ CP from 15 us upward):
+
+.. list-table::
+   :header-rows: 1
+
+   * - CP
+     - ibc_move_20us_pct
+     - recover_up_ms
+     - recover_down_ms
+   * - 0.5 pF (18 x 18 um, as designed)
+     - 32.2
+     - 0.61
+     - 0.46
+   * - 2 pF (36 x 36 um)
+     - 5.86
+     - 0.70
+     - 0.45
+   * - 2.9 pF (44 x 44 um)
+     - 5.84
+     - 0.75
+     - 0.41
+   * - 4 pF (52 x 52 um)
+     - 6.45
+     - 0.66
+     - 0.35
+
+The move levels off near 6 %, the integrator's own share, so CP alone cannot
+reach 2 %. None was adopted: each moves the proportional path's pole from
+11 kHz to 1.3 to 2.7 kHz, which would need the loop rerun at every corner
+and sample, for a figure that stays out of reach. Listed in signoff/pending
+with the best figure, 5.84 %.
