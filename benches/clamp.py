@@ -10,17 +10,12 @@ One transient from the enable edge:
   1 Mohm, and times the recovery from each release of the pull.
 """
 
-import sys
 from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
-
-import osc  # noqa: E402
-from cirquad import measure  # noqa: E402
+import osc
+from cirquad import measure
 
 CODE = 32
 T_STOP = 4.0e-3
@@ -32,7 +27,6 @@ G_PULL = 1e-6  # 1 Mohm, far stronger than the OTA's 50 nA output
 AFTER_RELEASE = 20e-6
 BAND = 0.1  # settled within 10 % of the reference amplitude
 
-INT = "v(xdut.xloop.int)"
 HOLD = "v(xdut.xloop.hold)"
 IBC = "i(v.xdut.vibc)"
 
@@ -53,7 +47,7 @@ def pull_lines():
 
 def metered_top(run):
     """Copy of the top level with a 0 V source in series with IBC at the core."""
-    text = (ROOT / "cells" / "cirquad.spice").read_text()
+    text = (osc.ROOT / "cells" / "cirquad.spice").read_text()
     lines = text.splitlines()
     core = [index for index, line in enumerate(lines) if line.lower().startswith("xcore ")]
     if len(core) != 1:
@@ -103,7 +97,7 @@ def main():
     run = Path(env["SIGNOFF_DIR"]) / "clamp"
     top = metered_top(run)
     wave = osc.simulate(env, "clamp", header, CODE, vdd, T_STOP, osc.AREF,
-                        extra=pull_lines(), probes=(INT, HOLD, IBC), levels={"cirquad": top})
+                        extra=pull_lines(), probes=(HOLD, IBC), levels={"cirquad": top})
     t, vo1, ibc = wave["time"], wave["v(vo1)"], wave[IBC]
 
     # RELEASE

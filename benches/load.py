@@ -20,10 +20,12 @@ def main():
         f_trimmed = measured[result.code]
     else:
         f_trimmed = osc.trim_frequency(env, header, result.code)
-    print(f"f_trimmed_khz = {f_trimmed / 1e3:.6g}")
-    print(f"f_extra_load_khz = {f_loaded / 1e3:.6g}")
-    print(f"extra_load_ff = {EXTRA_LOAD * 1e15:.6g}")
-    print(f"load_shift_pct = {100.0 * (f_loaded - f_trimmed) / f_trimmed:.6g}")
+    osc.report({
+        "f_trimmed_khz": f_trimmed / 1e3,
+        "f_extra_load_khz": f_loaded / 1e3,
+        "extra_load_ff": EXTRA_LOAD * 1e15,
+        "load_shift_pct": 100.0 * (f_loaded - f_trimmed) / f_trimmed,
+    })
     return 0
 
 

@@ -1,14 +1,7 @@
 #!/usr/bin/env python3
 
-import sys
-from pathlib import Path
-
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
-
-import osc  # noqa: E402
-from cirquad import measure  # noqa: E402
+import osc
+from cirquad import measure
 
 CODE = 32
 T_DROP = 1.2e-3

@@ -9,10 +9,12 @@ def main():
     header = osc.header_at(env["SIGNOFF_HEADER"], osc.TRIM_TEMP, osc.TRIM_VDD)
     ends = {code: osc.trim_frequency(env, header, code) for code in (0, trim.CODE_MAX)}
     low, high = ends[0], ends[trim.CODE_MAX]
-    print(f"f_code0_khz = {low / 1e3:.6g}")
-    print(f"f_code63_khz = {high / 1e3:.6g}")
-    print(f"range_khz = {(high - low) / 1e3:.6g}")
-    print(f"lsb_khz = {(high - low) / trim.CODE_MAX / 1e3:.6g}")
+    osc.report({
+        "f_code0_khz": low / 1e3,
+        "f_code63_khz": high / 1e3,
+        "range_khz": (high - low) / 1e3,
+        "lsb_khz": (high - low) / trim.CODE_MAX / 1e3,
+    })
     return 0
 
 
