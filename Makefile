@@ -1,4 +1,4 @@
-.PHONY: gmid test sim check blocks layout crossings
+.PHONY: gmid test model sim plots check blocks layout crossings records records-trim records-codes records-spectrum records-aref
 
 # gm/ID tables, committed as generated files
 gmid:
@@ -7,15 +7,33 @@ gmid:
 test:
 	python3 -m pytest -q tests
 
-# oscillator at typical, with a plot of vo1 and vo2
+# Verilog-A model, compiled for ngspice
+model: build/model/cirquad.osdi
+build/model/cirquad.osdi: model/cirquad.va
+	mkdir -p build/model
+	openvaf model/cirquad.va -o $@
+
+# oscillator at the nominal point of typical (27 C, 1.2 V, no mismatch sample), plots in build/sim
+# The --at values override every row's own supply and temperature points, which leaves one run.
+SIM_WAVE = build/sim/spec/osc/tt_temp_27.0_vdd_1.2/osc/wave.txt
 sim: layout
 	python3 -m pip install --quiet --disable-pip-version-check matplotlib
-	signoff sim signoff/cirquad.toml osc --corner tt --out build/sim || echo "sim: some rows miss at tt, see above"
-	python3 cirquad/plot.py build/sim/spec/osc/tt/osc/wave.txt doc/vo1_vo2_tt.png
+	signoff sim signoff/cirquad.toml osc --corner tt --samples 0 --at temp=27 --at vdd=1.2 -j 1 \
+		--out build/sim || echo "sim: some rows miss at tt, see above"
+	python3 cirquad/plots.py build/sim tt=$(SIM_WAVE) --run "make sim" \
+		--netlist "extracted core, other blocks schematic"
+
+# datasheet plots from the osc runs of the last sign-off of signoff/cirquad.toml (committed as generated files)
+SIGNOFF_OSC = build/signoff/cirquad/spec/osc
+plots:
+	python3 -m pip install --quiet --disable-pip-version-check matplotlib
+	python3 cirquad/plots.py doc tt=$(SIGNOFF_OSC)/tt/osc/wave.txt ss_cold=$(SIGNOFF_OSC)/ss_cold/osc/wave.txt \
+		ff_hot=$(SIGNOFF_OSC)/ff_hot/osc/wave.txt --run "signoff run" \
+		--netlist "extracted core, other blocks schematic"
 
 # unit tests, then the sign-off run of every configuration; CI calls this
 CONFIGS = signoff/cirquad.toml signoff/core.toml signoff/crossings.toml
-check: test layout
+check: test layout model
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
@@ -41,3 +59,24 @@ crossings: layout
 		signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $$corner \
 			--out build/crossings/$$corner > build/crossings/$$corner.log 2>&1 || exit 1; \
 	done
+
+# long records on the model, outside CI: each writes its table into doc/model_records.rst and
+# its plot into doc/ (committed as generated files), failures as well as passes
+RECORD_JOBS = 7
+records: records-trim records-codes records-spectrum records-aref
+
+records-trim: layout model
+	mkdir -p build/records
+	signoff sim signoff/cirquad.toml trim_model --samples 200 -j $(RECORD_JOBS) --out build/records/trim \
+		> build/records/trim.log 2>&1 || echo "records-trim: some samples missed, see the record"
+	python3 cirquad/records.py trim build/records/trim "make records-trim"
+
+# the other records run their bench once at each corner
+RECORD_BENCH_codes = codes
+RECORD_BENCH_spectrum = spectrum
+RECORD_BENCH_aref = aref_sweep
+records-codes records-spectrum records-aref: records-%: layout model
+	mkdir -p build/records
+	signoff sim signoff/cirquad.toml $(RECORD_BENCH_$*) --corner tt,ss_cold,ff_hot -j 3 --out build/records/$* \
+		> build/records/$*.log 2>&1 || echo "records-$*: a corner failed, see the record"
+	python3 cirquad/records.py $* build/records/$* "make records-$*"

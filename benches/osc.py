@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from cirquad import measure, netlist, trim  # noqa: E402
+from cirquad import measure, model, netlist, trim  # noqa: E402
 
 T_ENABLE = 10e-6
 T_STEP = 3e-3
@@ -105,7 +105,7 @@ def run(name, main):
     """Exit with main's status, or with 1 and the reason when a run or a measurement fails."""
     try:
         sys.exit(main())
-    except (BenchError, measure.MeasurementError, trim.TrimError) as error:
+    except (BenchError, measure.MeasurementError, trim.TrimError, model.ModelError) as error:
         print(f"{name}: {error}", file=sys.stderr)
         sys.exit(1)
 
@@ -117,9 +117,11 @@ def upper_levels(env):
 
 
 def simulate(env, name, header, code, vdd, t_stop, aref_step, load_vo1=0.5e-12, load_vo2=0.5e-12,
-             enable=None, extra="", probes=(), levels=None):
+             enable=None, extra="", probes=(), levels=None, params=None, aref=AREF):
     """One transient of the macro. extra holds more bench lines, probes more vectors to
-    write, and levels the files of upper levels that the bench replaces (name: path)."""
+    write, and levels the files of upper levels that the bench replaces (name: path).
+    With params, the Verilog-A model stands in the macro's place, and the deck keeps only
+    the header's temperature and parameters."""
     levels = levels or {}
     run = Path(env["SIGNOFF_DIR"]) / name
     run.mkdir(parents=True, exist_ok=True)
@@ -129,15 +131,20 @@ def simulate(env, name, header, code, vdd, t_stop, aref_step, load_vo1=0.5e-12, 
     if enable is None:
         enable = [(0.0, 0.0), (T_ENABLE, 0.0), (T_ENABLE + 10e-9, 1.0)]
     points = " ".join(f"{time:g} {level * vdd:g}" for time, level in enable)
-    deck = [f"* cirquad oscillator, {name}", header,
-             f".include {env['SIGNOFF_NETLIST']}"]
-    deck += [f".include {levels.get(cell, ROOT / 'cells' / f'{cell}.spice')}"
-             for cell in upper_levels(env)]
-    deck.append(BENCH.format(enable=points, aref=AREF,
-                             t_step=T_STEP, t_step_rise=T_STEP + 10e-9, aref_step=aref_step,
-                             bits=bit_sources(code, vdd), t_stop=t_stop, out=out,
-                             load_vo1=load_vo1, load_vo2=load_vo2, extra=extra,
-                             probes=" ".join(probes)))
+    bench = BENCH.format(enable=points, aref=aref,
+                         t_step=T_STEP, t_step_rise=T_STEP + 10e-9, aref_step=aref_step,
+                         bits=bit_sources(code, vdd), t_stop=t_stop, out=out,
+                         load_vo1=load_vo1, load_vo2=load_vo2, extra=extra,
+                         probes=" ".join(probes))
+    if params is None:
+        deck = [f"* cirquad oscillator, {name}", header,
+                f".include {env['SIGNOFF_NETLIST']}"]
+        deck += [f".include {levels.get(cell, ROOT / 'cells' / f'{cell}.spice')}"
+                 for cell in upper_levels(env)]
+        deck.append(bench)
+    else:
+        kept = [line for line in header.splitlines() if re.match(r"(?i)^\.(temp|param)\b", line)]
+        deck = [f"* cirquad model, {name}"] + kept + [model.model_deck(bench, params)]
     (run / "run.sp").write_text("\n".join(deck))
     log = run / "run.log"
     with open(log, "w") as handle:
@@ -149,8 +156,18 @@ def simulate(env, name, header, code, vdd, t_stop, aref_step, load_vo1=0.5e-12, 
     return measure.load_wrdata(out, ["v(vo1)", "v(vo2)", "i(vio1)", "i(vio2)", "i(vdd)"] + list(probes))
 
 
-def trim_frequency(env, header, code):
-    wave = simulate(env, f"trim_code{code}", header, code, TRIM_VDD, T_TRIM, AREF)
+def model_params(env, header, temp, vdd, name="blocks"):
+    """The model's parameters from block runs of the macro at temp and vdd, in their own folder."""
+    folder = Path(env["SIGNOFF_DIR"]) / name
+    model.run_ngspice(folder, model.probe_deck(env, header, vdd))
+    params = model.extract(folder, temp, vdd)
+    model.write_card(folder / "card.txt", params)
+    return params
+
+
+def trim_frequency(env, header, code, params=None):
+    prefix = "trim_code" if params is None else "model_trim_code"
+    wave = simulate(env, f"{prefix}{code}", header, code, TRIM_VDD, T_TRIM, AREF, params=params)
     return measure.frequency(wave["time"], wave["v(vo1)"], *TRIM_WINDOW)
 
 

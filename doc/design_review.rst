@@ -67,9 +67,12 @@ signoff/core.toml`` (extracted).
    * - DR6
      - A model with small-signal gm reads 4 to 6 % high, against a 3 % limit.
      - likely misses model_agreement
-     - The model must write each FCS as Itail tanh(v/2nUT); the ``fcs`` bench
-       prints the 30 mV compression (0.93 to 0.95) it will take.
-     - ``fcs`` bench; model_agreement (model not built, listed in pending)
+     - The model writes each FCS as Itail tanh(v/2nUT), with FCS-C as its
+       inverse at w, and takes Itail, n and the offset of each from tanh fits
+       of block runs of the whole macro at the corner; C1 and C2 come from
+       the admittances at 50 kHz, so they carry the parasitics.
+     - ``model`` bench, row model_agreement at every corner (doc/model_records.rst);
+       ``fcs`` bench for the 30 mV compression
    * - DR7
      - Code 32 sized without compression and loads gives 45 kHz at tt.
      - margin risk on freq_trimmed
@@ -77,7 +80,9 @@ signoff/core.toml`` (extracted).
        47.3 kHz at tt (extracted core), and the trim lands on codes 39 (tt),
        56 (ss_cold) and 25 (ff_hot); over five mismatch samples a corner the
        codes span 20 to 61, inside 0..63.
-     - osc ``code`` and ``f_untrimmed_khz`` at each corner
+     - osc ``code`` and ``f_untrimmed_khz`` at each corner; ``trim_model``
+       row model_trim with five samples a corner, and ``make records-trim``
+       over 200 samples a corner (doc/model_records.rst)
    * - DR8
      - A fixed floor with 2 to 6 times excess gain lets the envelope grow to
        several times its final value; the integrator then winds up.

@@ -340,3 +340,57 @@ reach 2 %. None was adopted: each moves the proportional path's pole from
 11 kHz to 1.3 to 2.7 kHz, which would need the loop rerun at every corner
 and sample, for a figure that stays out of reach. Listed in signoff/pending
 with the best figure, 5.84 %.
+
+Model read the amplitude too high
+---------------------------------
+The first model wrote each detector follower as Is exp((vg - vh - Vgs)/(n UT))
+with the one slope factor that a sweep of the hold node gives (1.14 at tt).
+The gate of a weak-inversion follower acts through 1/n of that slope, so the
+model read 51.7 mV at 30 mV against the transistors' 38.2, and its loop settled
+at 25.2 mV against 29.7 mV, which left 1.3 % of frequency error at code 32
+(tt, through the tanh compression).
+
+Fix: the block runs sweep the follower's gate as well (h1 held, vo1 swept
+through the preamplifier) and the model takes the two slope factors apart
+(1.27 at the gate, 1.14 at the source). The model then settles at 28.3 mV and
+its error at code 32 is 0.4 % (tt).
+
+Model block runs stalled on operating points
+--------------------------------------------
+Each operating point of the enabled macro fails plain Newton and gmin
+stepping and is found by source stepping, about 5 s each, so the first block
+runs took 110 s. With gmin stepping skipped they took 37 s. Two things then
+went wrong:
+
+- A sweep of the trim code through behavioural bit sources, meant to take
+  each code from its neighbour, started source stepping at every code and ran
+  for 8 minutes. The codes are now seven separate operating points.
+- At ss with seed 2 (27 C, 1.2 V) every operating point failed, with NaN on
+  every node, also with gmin stepping, 40 source steps, nodesets from a settled
+  transient, and for the plain macro with no probes. A short transient
+  (``tran 1n 2n``) ahead of the first operating point makes every later one
+  converge, so the block runs now start with it.
+
+Figures of the block runs split by notes
+----------------------------------------
+The block runs echo their figures on stdout while ngspice prints its notes on
+stderr. Written to one file, a note landed inside an echoed line at ff_hot
+(``code32_7 = Note: ...``), and the figure went missing. The block runs now
+keep stdout and stderr in two files.
+
+Model too steep against the code
+--------------------------------
+The first model took the tail ratio and n of FCS-A and FCS-B from one tanh fit
+at code 32 and scaled the tail with IBA. It met model_agreement at code 32, but
+the first frequency-against-code record (``make records-codes``) put it 7.9 %
+low at code 0 and 7.5 % high at code 63 against the transistors at ss_cold,
+and 7.2 % low to 8.1 % high at ff_hot. The pairs leave weak inversion as the
+code rises (n goes from about 1.52 to 1.76 at tt over the code range), so gm
+grows more slowly than the bias, which the trim's corrective step already
+allows for on transistors.
+
+Fix: the block runs fit both pairs at codes 0, 63 and 32, and the model takes
+the tail ratio and n as straight lines in ln(IBA / IBA at code 32). The same
+record then gave -0.10 to +1.27 % (tt), -0.42 to +1.40 % (ss_cold) and +0.31
+to +1.41 % (ff_hot) at codes 0, 21, 42 and 63 (``signoff sim
+signoff/cirquad.toml codes``, 2026-12-25).

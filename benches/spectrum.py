@@ -1,0 +1,62 @@
+#!/usr/bin/env python3
+# Long spectrum of vo1 on the model, trimmed at 27 C and 1.2 V, run at the corner.
+
+from pathlib import Path
+
+import numpy as np
+
+import osc
+from cirquad import measure, trim
+
+T_STOP = 45e-3
+WINDOW = (4.0e-3, 44.0e-3)  # 2000 cycles at 50 kHz
+HARMONICS = range(2, 8)
+
+
+def main():
+    env = osc.environment()
+    temp = float(env["SIGNOFF_TEMP"])
+    vdd = float(env["SIGNOFF_VDD"])
+    folder = Path(env["SIGNOFF_DIR"])
+    trim_header = osc.header_at(env["SIGNOFF_HEADER"], osc.TRIM_TEMP, osc.TRIM_VDD)
+    header = osc.header_at(env["SIGNOFF_HEADER"], temp, vdd)
+
+    # BLOCK RUNS AND TRIM
+    trim_params = osc.model_params(env, trim_header, osc.TRIM_TEMP, osc.TRIM_VDD, "trim_blocks")
+    code = trim.trim(lambda code: osc.trim_frequency(env, trim_header, code, trim_params)).code
+    params = osc.model_params(env, header, temp, vdd)
+
+    # LONG RUN
+    wave = osc.simulate(env, "long", header, code, vdd, T_STOP, osc.AREF, params=params)
+    t = wave["time"]
+    vo1 = wave["v(vo1)"]
+    f = measure.frequency(t, vo1, *WINDOW)
+    cycles = (WINDOW[1] - WINDOW[0]) * f
+
+    # SPECTRUM ON A UNIFORM GRID, WHOLE CYCLES, HANN WINDOW
+    count = int(cycles)
+    stop = WINDOW[0] + count / f
+    grid = np.linspace(WINDOW[0], stop, count * 256, endpoint=False)
+    signal = np.interp(grid, t, vo1)
+    signal = signal - signal.mean()
+    spectrum = np.abs(np.fft.rfft(signal * np.hanning(len(signal))))
+    frequencies = np.fft.rfftfreq(len(signal), grid[1] - grid[0])
+    np.savetxt(folder / "spectrum.txt", np.column_stack([frequencies, spectrum])[: count * 12],
+               header="frequency_hz magnitude", fmt="%.6e")
+
+    def line(k):
+        index = int(round(k * count))
+        return float(np.sqrt(np.sum(spectrum[index - 2:index + 3] ** 2)))
+
+    fundamental = line(1)
+    figures = {"code": code, "f_khz": f / 1e3, "cycles": cycles,
+               "amp_mv": measure.amplitude(t, vo1, *WINDOW) * 1e3}
+    harmonics = {k: line(k) / fundamental for k in HARMONICS}
+    figures["thd_pct"] = 100.0 * float(np.sqrt(sum(value ** 2 for value in harmonics.values())))
+    figures.update({f"hd{k}_dbc": 20.0 * np.log10(value) for k, value in harmonics.items()})
+    osc.report(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    osc.run("spectrum", main)

@@ -2,7 +2,7 @@
 
 cirquad is a 50 kHz quadrature sine oscillator hard macro for IHP SG13G2. It supplies the excitation and the I/Q reference for bioimpedance measurement in a wearable chip, from a 1.2 V rail on about 5.5 uA at typical (`signoff run`, extracted core). The core is a single voltage differencing gain amplifier (VDGA) in the canonic quadrature oscillator with grounded passives only: one rhigh resistor R1 and two 10 pF cap_cmim capacitors. The frequency is set by sqrt(gmA gmB / C1 C2), so a PTAT bias keeps it flat over temperature and R1 only sets the damping that FCS-C cancels. A 6-bit trim DAC scales the bias of FCS-A and FCS-B together, and an amplitude loop holds vo1 at 30 mV peak.
 
-The core (the VDGA with R1, C1 and C2) is drawn, DRC and LVS clean, and the oscillator's sign-off runs on its extracted netlist with the other blocks as schematics. The Verilog-A model, the trim on the model and the datasheet's final curves come next; signoff/pending lists every open item with its reason.
+The core (the VDGA with R1, C1 and C2) is drawn, DRC and LVS clean, and the oscillator's sign-off runs on its extracted netlist with the other blocks as schematics. A Verilog-A model of the whole macro (model/cirquad.va, compiled by OpenVAF) takes its parameters from block runs of the same netlists at each corner and for each mismatch sample; it is held to the transistors' frequency and carries the production trim across mismatch and the long records (doc/model_records.rst). signoff/pending lists every open item with its reason.
 
 ## Block diagram
 
@@ -44,7 +44,7 @@ The drawn core, 266.7 x 243.4 um (64921 um2): C1 and C2 as four 5 pF MIM devices
 
 The trim must be done with the service loads connected: 0.5 pF (a CMOS gate) on vo1 and vo2, and io1 and io2 into their load. After trim, the load on vo1 may change by at most 60 fF (or 30 fF on each of vo1 and vo2), which moves the frequency by at most 0.3 %, the part of the frequency budget left after the trim residual and the measurement (`load` bench, see the datasheet).
 
-The macro has no clocked logic: the trim bits drive the DAC's switches directly, and en gates the bias and starts the release delay. The specification's logic checks (reset test, digital flow, logic fault) therefore do not apply to this macro.
+The macro has no clocked logic. The trim bits drive the DAC's switches directly, and en gates the bias and starts the release delay. The specification's logic checks (reset test, digital flow, logic fault) therefore do not apply to this macro.
 
 ## Results
 
@@ -79,32 +79,37 @@ Figures from `signoff run signoff/cirquad.toml and signoff/core.toml, 2026-12-25
 
 Rows judged on both netlists: the core's own phase (core_phase) is 90.38, 90.59 and 90.08 degrees on the schematic and 90.43, 90.60 and 90.16 extracted; the vcm buffer's margin is 70.6, 64.1 and 69.3 degrees on the schematic and 71.8, 66.4 and 70.8 extracted (resonator and `vcm` benches; the schematic figures from runs of 2026-12-24). Both rows are met on both netlists. The oscillator rows were not rerun on the schematic core with the final loop.
 
-Design figures of the block benches (`make blocks`, not bound by the limits) are in the datasheet, doc/datasheet.rst. The crossings of the specification's ranges that the three corners leave out are recorded in doc/crossings.rst.
+The trim procedure, the supply current by block, the area, the plots of the sign-off run and the design figures of the block benches (`make blocks`, not bound by the limits) are in the cirquad datasheet (doc/datasheet.rst). The crossings of the specification's ranges that the three corners leave out are recorded in doc/crossings.rst.
 
 ## Using the project
 
-Tools: ngspice 45 with the IHP SG13G2 PDK under $PDK_ROOT (PDK=ihp-sg13g2), Python 3.11 with numpy, pytest, gdstk and the klayout module (matplotlib for the plot), KLayout, Magic and Netgen for the core's checks, GNU make, and `signoff`, the sign-off command that judges every limit. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+Tools: ngspice 45 with the IHP SG13G2 PDK under $PDK_ROOT (PDK=ihp-sg13g2), OpenVAF for the model, Python 3.11 with numpy, pytest, gdstk and the klayout module (matplotlib for the plots), KLayout, Magic and Netgen for the core's checks, GNU make, and `signoff`, the sign-off command that judges every limit. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
-Simulate the oscillator at typical and write a plot of vo1 and vo2 (doc/vo1_vo2_tt.png):
+Simulate the oscillator at typical and write its plots. This is the main job: one osc run at the nominal point of tt (27 C, 1.2 V, no mismatch sample), on the extracted core with the other blocks as schematics, and plots of vo1 and vo2, of the spectrum of vo1 and of the start-up envelope in build/sim:
 
     make sim
 
-Run the tests, draw the core and run the sign-off of every configuration (this is what CI runs, after installing its Python packages and rebuilding the gm/ID tables):
+Run the tests:
+
+    make test
+
+Draw the core, compile the model, run the tests and run the sign-off of every configuration (this is what CI runs, after installing its Python packages and rebuilding the gm/ID tables):
 
     make check
 
-Other targets: `make layout` draws the core into build/gds/core.gds and its picture, `make gmid` rewrites the gm/ID tables in cirquad/gmid/ from ngspice sweeps at the three corners, `make blocks` runs each block bench at each corner, and `make crossings` runs the shortest bench of each block and the oscillator at the eight crossings.
+Other targets: `make model` compiles model/cirquad.va into build/model/cirquad.osdi, `make records` runs the long records on the model (the trim over 200 mismatch samples a corner, frequency against every code, a 2000-cycle spectrum and amplitude against aref) and writes their tables into doc/model_records.rst and their plots into doc/, `make layout` draws the core into build/gds/core.gds and its picture, `make plots` writes the datasheet's plots into doc/ from the osc runs of the last sign-off of signoff/cirquad.toml, `make gmid` rewrites the gm/ID tables in cirquad/gmid/ from ngspice sweeps at the three corners, `make blocks` runs each block bench at each corner, and `make crossings` runs the shortest bench of each block and the oscillator at the eight crossings.
 
-CPU: one osc point (the trim's two runs at 27 C and 1.2 V, then the run from the enable edge with the aref step) took 105 s of one core with the core as a schematic and 151 s with the extracted core (benches/osc.py run alone at tt under /usr/bin/time, 2026-12-25, while other runs shared the machine). The sign-off run of signoff/cirquad.toml used 119 min of CPU and 19 min 35 s of wall time on 8 cores, shared with the crossings. The whole of .ci/run took 17 min 12 s of wall time (116 min of CPU) on 8 cores in a clean clone with an empty HOME (measured on 2026-12-25).
+CPU: `make sim` took 2 min of CPU for its one osc run, with the PCells of the layout already built (2026-12-25). One osc point (the trim's two runs at 27 C and 1.2 V, then the run from the enable edge with the aref step) took 105 s of one core with the core as a schematic and 151 s with the extracted core (benches/osc.py run alone at tt under /usr/bin/time, 2026-12-25, while other runs shared the machine). The sign-off run of signoff/cirquad.toml used 119 min of CPU and 19 min 35 s of wall time on 8 cores, shared with the crossings. The whole of .ci/run took 17 min 12 s of wall time (116 min of CPU) on 8 cores in a clean clone with an empty HOME (measured on 2026-12-25).
 
 ## Layout of the repository
 
 | path | contents |
 |---|---|
 | cells/ | one SPICE subcircuit a file: fcs_a, fcs_bc, core (with the drawn core's device list), trim_dac, preamp, pi_ota, replica, release, amp_loop, cirquad |
-| layout/ | core.py (the drawn core, kit PCells placed and wired with gdstk), pcell.py (one PCell a KLayout run), plot.py (the picture), rules.py (LU.b and wide-metal spacing measured on the GDS) |
-| benches/ | osc, restart, clamp, load, trim_range and vcm (command benches); resonator, ota, fcs, dac, detector, preamp_ref, vcmq (decks) |
-| cirquad/ | trim procedure, measurements, loop-gain and netlist helpers, gm/ID sweep, results table and plot scripts |
+| layout/ | core.py (the drawn core, kit PCells placed and wired with gdstk), pcell.py (one PCell a KLayout run), plot.py (the picture), rules.py (LU.b and wide-metal spacing measured on the GDS), area.py (area estimate of the blocks not drawn yet) |
+| model/ | cirquad.va, the Verilog-A model of the macro |
+| benches/ | osc, restart, clamp, load, trim_range, vcm, model and trim_model (command benches); codes, spectrum and aref_sweep (the model's records); resonator, ota, fcs, dac, detector, preamp_ref, vcmq (decks); supply (supply current by block, run outside the configurations) |
+| cirquad/ | trim procedure, measurements, the model's block runs and fits, loop-gain and netlist helpers, gm/ID sweep, results table, the osc plots and the records' tables and plots |
 | tests/ | pytest tests, with their own inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the configurations (cirquad.toml, the oscillator; core.toml, the drawn core; crossings.toml, the crossings of the ranges), the copies of the locked limits, and the pending list |
-| doc/ | datasheet, design review table, design failures, crossings, plots |
+| doc/ | datasheet, model records, design review table, design failures, crossings, plots |
