@@ -14,9 +14,7 @@ SETTLED = (2.0e-3, 3.0e-3)
 
 def main():
     env = osc.environment()
-    temp = float(env["SIGNOFF_TEMP"])
-    vdd = float(env["SIGNOFF_VDD"])
-    header = osc.header_at(env["SIGNOFF_HEADER"], temp, vdd)
+    temp, vdd, header = osc.corner_point(env)
     folder = Path(env["SIGNOFF_DIR"])
 
     params = osc.model_params(env, header, temp, vdd)

@@ -17,9 +17,7 @@ def frequency(env, name, header, code, vdd, params=None):
 
 def main():
     env = osc.environment()
-    temp = float(env["SIGNOFF_TEMP"])
-    vdd = float(env["SIGNOFF_VDD"])
-    header = osc.header_at(env["SIGNOFF_HEADER"], temp, vdd)
+    temp, vdd, header = osc.corner_point(env)
     folder = Path(env["SIGNOFF_DIR"])
 
     # BLOCK RUNS

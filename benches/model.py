@@ -39,9 +39,7 @@ def oscillator(env, name, header, vdd, params=None):
 
 def main():
     env = osc.environment()
-    temp = float(env["SIGNOFF_TEMP"])
-    vdd = float(env["SIGNOFF_VDD"])
-    header = osc.header_at(env["SIGNOFF_HEADER"], temp, vdd)
+    temp, vdd, header = osc.corner_point(env)
 
     # BLOCK RUNS
     start = cpu_seconds()

@@ -76,6 +76,13 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
+def corner_point(env):
+    """Temperature, supply and header of the point that the run stands at."""
+    temp = float(env["SIGNOFF_TEMP"])
+    vdd = float(env["SIGNOFF_VDD"])
+    return temp, vdd, header_at(env["SIGNOFF_HEADER"], temp, vdd)
+
+
 def header_at(header, temp, vdd):
     """The corner's header with its temperature and supply replaced."""
     text = Path(header).read_text()

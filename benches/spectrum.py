@@ -8,18 +8,17 @@ import numpy as np
 import osc
 from cirquad import measure, trim
 
-T_STOP = 45e-3
-WINDOW = (4.0e-3, 44.0e-3)  # 2000 cycles at 50 kHz
+T_STOP = 50e-3
+START = 4.0e-3
+CYCLES = 2000
 HARMONICS = range(2, 8)
 
 
 def main():
     env = osc.environment()
-    temp = float(env["SIGNOFF_TEMP"])
-    vdd = float(env["SIGNOFF_VDD"])
+    temp, vdd, header = osc.corner_point(env)
     folder = Path(env["SIGNOFF_DIR"])
     trim_header = osc.header_at(env["SIGNOFF_HEADER"], osc.TRIM_TEMP, osc.TRIM_VDD)
-    header = osc.header_at(env["SIGNOFF_HEADER"], temp, vdd)
 
     # BLOCK RUNS AND TRIM
     trim_params = osc.model_params(env, trim_header, osc.TRIM_TEMP, osc.TRIM_VDD, "trim_blocks")
@@ -30,13 +29,14 @@ def main():
     wave = osc.simulate(env, "long", header, code, vdd, T_STOP, osc.AREF, params=params)
     t = wave["time"]
     vo1 = wave["v(vo1)"]
-    f = measure.frequency(t, vo1, *WINDOW)
-    cycles = (WINDOW[1] - WINDOW[0]) * f
+    f = measure.frequency(t, vo1, START, T_STOP - 1e-3)
+    count = CYCLES
+    stop = START + count / f
+    if stop > T_STOP:
+        raise osc.BenchError(f"{CYCLES} cycles at {f:.6g} Hz do not fit in the run")
 
     # SPECTRUM ON A UNIFORM GRID, WHOLE CYCLES, HANN WINDOW
-    count = int(cycles)
-    stop = WINDOW[0] + count / f
-    grid = np.linspace(WINDOW[0], stop, count * 256, endpoint=False)
+    grid = np.linspace(START, stop, count * 256, endpoint=False)
     signal = np.interp(grid, t, vo1)
     signal = signal - signal.mean()
     spectrum = np.abs(np.fft.rfft(signal * np.hanning(len(signal))))
@@ -49,8 +49,8 @@ def main():
         return float(np.sqrt(np.sum(spectrum[index - 2:index + 3] ** 2)))
 
     fundamental = line(1)
-    figures = {"code": code, "f_khz": f / 1e3, "cycles": cycles,
-               "amp_mv": measure.amplitude(t, vo1, *WINDOW) * 1e3}
+    figures = {"code": code, "f_khz": f / 1e3, "cycles": count,
+               "amp_mv": measure.amplitude(t, vo1, START, stop) * 1e3}
     harmonics = {k: line(k) / fundamental for k in HARMONICS}
     figures["thd_pct"] = 100.0 * float(np.sqrt(sum(value ** 2 for value in harmonics.values())))
     figures.update({f"hd{k}_dbc": 20.0 * np.log10(value) for k, value in harmonics.items()})

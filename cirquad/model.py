@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from cirquad import netlist
-from cirquad.measure import MeasurementError, load_figures, load_wrdata
+from cirquad.measure import load_figures, load_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "model" / "cirquad.osdi"
@@ -107,7 +107,9 @@ Rrelo enrel 0 1e12
 
 * Every operating point of the enabled macro fails plain Newton and gmin stepping and is
 * found by source stepping, so the gmin attempts are skipped (a third of the run time).
-.option method=gear reltol=1e-4 gminsteps=0 itl1=500
+* Source stepping itself failed on singular nodes for some samples until every node got
+* 1e12 ohm to ground, 1 pA a volt against the nA currents measured here.
+.option method=gear reltol=1e-4 gminsteps=0 itl1=500 rshunt=1e12
 .control
 set num_threads=1
 set wr_singlescale
@@ -157,12 +159,16 @@ def _control(vdd):
         suffix = "" if code == FIT_CODE else str(code)
 
         # FCS-A: vo2 swept, vo1 at vcmq
-        add("dc vd2 -0.15 0.15 0.01")
-        add(f"wrdata sweep_a{suffix}.txt " + " ".join(A_COLUMNS))
+        # Each sweep goes out from 0 in both directions, because a first operating point
+        # 150 mV off vcmq failed source stepping for some samples.
+        for half, sweep in (("up", "0 0.15 0.01"), ("down", "-0.01 -0.15 -0.01")):
+            add(f"dc vd2 {sweep}")
+            add(f"wrdata sweep_a{suffix}_{half}.txt " + " ".join(A_COLUMNS))
 
         # FCS-B AND FCS-C: vo1 swept, vo2 at vcmq
-        add("dc vd1 -0.15 0.15 0.01")
-        add(f"wrdata sweep_b{suffix}.txt " + " ".join(B_COLUMNS))
+        for half, sweep in (("up", "0 0.15 0.01"), ("down", "-0.01 -0.15 -0.01")):
+            add(f"dc vd1 {sweep}")
+            add(f"wrdata sweep_b{suffix}_{half}.txt " + " ".join(B_COLUMNS))
 
     # R1: FCS-A's input held
     add("alter vtrk dc=1")
@@ -358,7 +364,26 @@ def fit_window(v, i):
 
 
 def _sweep(folder, name, columns):
-    return load_wrdata(folder / name, columns, scale="v-sweep")
+    """A DC sweep's columns; a sweep written in two halves out from 0 is joined in order."""
+    stem = name[:-len(".txt")]
+    up = folder / f"{stem}_up.txt"
+    if not up.is_file():
+        return load_wrdata(folder / name, columns, scale="v-sweep")
+    halves = [load_wrdata(up, columns, scale="v-sweep")]
+    down = folder / f"{stem}_down.txt"
+    if not down.is_file():
+        raise ModelError(f"{down} not found")
+    lines = [line.split() for line in down.read_text().splitlines() if line.strip()]
+    header = [word.lower() for word in lines[0]]
+    try:
+        data = np.array([[float(word) for word in line] for line in lines[1:]])
+        wanted = {key: data[::-1, header.index(key.lower())] for key in ["v-sweep"] + list(columns)}
+    except (ValueError, IndexError):
+        raise ModelError(f"{down}: unreadable sweep") from None
+    if len(data) < 2 or np.any(np.diff(wanted["v-sweep"]) <= 0):
+        raise ModelError(f"{down}: the sweep does not fall from 0")
+    halves.insert(0, wanted)
+    return {key: np.concatenate([halves[0][key], halves[1][key]]) for key in halves[1]}
 
 
 def extract(folder, temp, vdd):

@@ -66,6 +66,15 @@ def stamp(command):
             "netlists).\n\n")
 
 
+def finish(figure, axes, xlabel, ylabel, title, name):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(f"{title} (cirquad/records.py)", fontsize=9)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / name)
+
+
 def failure_list(what, failures):
     """The record's line on runs that gave no figure, which names each of them."""
     if not failures:
@@ -139,12 +148,8 @@ def record_trim(folder, command):
         axes.hist(values, bins=bins, histtype="step", color=COLOURS[corner], label=corner)
     for edge in (-TOLERANCE_PCT, TOLERANCE_PCT):
         axes.axvline(edge, color="grey", linestyle="--", linewidth=0.8)
-    axes.set_xlabel("trimmed frequency - 50 kHz (%)")
-    axes.set_ylabel("samples")
-    axes.set_title("Trim on the model over mismatch samples (cirquad/records.py)", fontsize=9)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(ROOT / "doc" / "model_trim_residual.png")
+    finish(figure, axes, "trimmed frequency - 50 kHz (%)", "samples",
+           "Trim on the model over mismatch samples", "model_trim_residual.png")
 
 
 # FREQUENCY AGAINST CODE
@@ -181,12 +186,8 @@ def record_codes(folder, command):
     write("codes", text)
 
     axes.axhline(TARGET_KHZ, color="grey", linestyle="--", linewidth=0.8)
-    axes.set_xlabel("trim code")
-    axes.set_ylabel("frequency (kHz)")
-    axes.set_title("Frequency against code at each corner (cirquad/records.py)", fontsize=9)
-    axes.legend(fontsize=7, ncol=2)
-    figure.tight_layout()
-    figure.savefig(ROOT / "doc" / "model_codes.png")
+    finish(figure, axes, "trim code", "frequency (kHz)", "Frequency against code at each corner",
+           "model_codes.png")
 
 
 # LONG SPECTRUM
@@ -219,12 +220,8 @@ def record_spectrum(folder, command):
 
     axes.set_xlim(0, 400)
     axes.set_ylim(-140, 5)
-    axes.set_xlabel("frequency (kHz)")
-    axes.set_ylabel("vo1 (dBc)")
-    axes.set_title("Spectrum of vo1 over 2000 cycles, model (cirquad/records.py)", fontsize=9)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(ROOT / "doc" / "model_spectrum.png")
+    finish(figure, axes, "frequency (kHz)", "vo1 (dBc)", "Spectrum of vo1 over 2000 cycles, model",
+           "model_spectrum.png")
 
 
 # AMPLITUDE AGAINST AREF
@@ -253,12 +250,8 @@ def record_aref(folder, command):
     text += "\n.. image:: model_aref.png\n"
     write("aref", text)
 
-    axes.set_xlabel("aref (V)")
-    axes.set_ylabel("vo1 amplitude (mV peak)")
-    axes.set_title("Amplitude against aref at code 32, model (cirquad/records.py)", fontsize=9)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(ROOT / "doc" / "model_aref.png")
+    finish(figure, axes, "aref (V)", "vo1 amplitude (mV peak)", "Amplitude against aref at code 32, model",
+           "model_aref.png")
 
 
 # MODEL AGAINST TRANSISTORS AND ITS PARAMETERS, FROM A SIGN-OFF RUN

@@ -352,8 +352,9 @@ at 25.2 mV against 29.7 mV, which left 1.3 % of frequency error at code 32
 
 Fix: the block runs sweep the follower's gate as well (h1 held, vo1 swept
 through the preamplifier) and the model takes the two slope factors apart
-(1.27 at the gate, 1.14 at the source). The model then settles at 28.3 mV and
-its error at code 32 is 0.4 % (tt).
+(1.35 at the gate, 1.19 at the source, fitted over half to ten times the sink
+current). The model then settled at 29.4 mV and its error at code 32 fell to
+0.45 % at tt (``signoff sim signoff/cirquad.toml model``, 2026-12-25).
 
 Model block runs stalled on operating points
 --------------------------------------------
@@ -370,6 +371,12 @@ went wrong:
   transient, and for the plain macro with no probes. A short transient
   (``tran 1n 2n``) ahead of the first operating point makes every later one
   converge, so the block runs now start with it.
+- With the DAC fault planted (ss, seed 4) the first point of a sweep 150 mV
+  off vcmq failed source stepping, and so did the first points of the OTA and
+  IBC sweeps. The vo1 and vo2 sweeps now run out from 0 in both directions,
+  and every node has 1e12 ohm to ground, after which every block run of that
+  sample and of ss seed 2 converged. The fitted parameters at tt moved by
+  under 0.2 %.
 
 Figures of the block runs split by notes
 ----------------------------------------
@@ -394,3 +401,13 @@ the tail ratio and n as straight lines in ln(IBA / IBA at code 32). The same
 record then gave -0.10 to +1.27 % (tt), -0.42 to +1.40 % (ss_cold) and +0.31
 to +1.41 % (ff_hot) at codes 0, 21, 42 and 63 (``signoff sim
 signoff/cirquad.toml codes``, 2026-12-25).
+
+Planted DAC fault gave no value
+-------------------------------
+The first planted fault crossed the gates of the t0 and t5 switches of DAC A.
+At code 32 IBA then carried 65 units instead of 96, so at ss the trim's
+prediction left 0..63 and the procedure stopped with an error in 4 of the 15
+samples. signoff counts a run that gives no value as an error, not as a miss,
+so the faults check did not see model_trim go from pass to fail. The patch now
+crosses t0 and t4, which leaves code 32 alone: every trim ends on a code, and
+the final code is 15 units off wherever t0 and t4 differ.

@@ -22,7 +22,7 @@ beside it and bind nothing.
 
 .. begin agreement
 
-Made by ``test`` on 2026-12-25, on the model with its parameters from block runs of the extracted core and the schematic blocks (transistor figures on the same netlists).
+Made by ``signoff run signoff/cirquad.toml`` on 2026-12-25, on the model with its parameters from block runs of the extracted core and the schematic blocks (transistor figures on the same netlists).
 
 .. list-table::
    :header-rows: 1
@@ -33,15 +33,15 @@ Made by ``test`` on 2026-12-25, on the model with its parameters from block runs
      - transistors
    * - tt
      - frequency (kHz)
-     - 47.496
+     - 47.312
      - 47.286
    * - tt
      - amplitude (mV)
-     - 29.43
+     - 29.40
      - 29.74
    * - tt
      - phase (deg)
-     - 89.83
+     - 89.82
      - 90.00
    * - tt
      - t90 (ms)
@@ -49,23 +49,23 @@ Made by ``test`` on 2026-12-25, on the model with its parameters from block runs
      - 0.572
    * - tt
      - CPU of the run (s)
-     - 0.13
-     - 43.81
+     - 0.14
+     - 43.83
    * - tt
      - frequency error (%)
-     - +0.45
+     - +0.06
      - 
    * - ss_cold
      - frequency (kHz)
-     - 41.961
+     - 41.771
      - 41.799
    * - ss_cold
      - amplitude (mV)
-     - 31.46
+     - 31.51
      - 30.89
    * - ss_cold
      - phase (deg)
-     - 89.96
+     - 89.94
      - 89.93
    * - ss_cold
      - t90 (ms)
@@ -73,38 +73,38 @@ Made by ``test`` on 2026-12-25, on the model with its parameters from block runs
      - 0.748
    * - ss_cold
      - CPU of the run (s)
-     - 0.13
-     - 40.75
+     - 0.14
+     - 43.72
    * - ss_cold
      - frequency error (%)
-     - +0.39
+     - -0.07
      - 
    * - ff_hot
      - frequency (kHz)
-     - 52.399
+     - 52.108
      - 51.935
    * - ff_hot
      - amplitude (mV)
-     - 30.29
+     - 30.30
      - 33.33
    * - ff_hot
      - phase (deg)
-     - 89.61
+     - 89.60
      - 89.93
    * - ff_hot
      - t90 (ms)
-     - 0.396
+     - 0.411
      - 0.338
    * - ff_hot
      - CPU of the run (s)
-     - 0.13
-     - 41.58
+     - 0.14
+     - 40.75
    * - ff_hot
      - frequency error (%)
-     - +0.89
+     - +0.33
      - 
 
-CPU of the block runs that give the parameters: tt 44 s, ss_cold 58 s, ff_hot 39 s.
+CPU of the block runs that give the parameters: tt 55 s, ss_cold 71 s, ff_hot 48 s.
 
 Corners whose run gave no figure: none.
 
@@ -120,7 +120,7 @@ from the schematics, because the block runs cannot reach them.
 
 .. begin parameters
 
-Made by ``test`` on 2026-12-25, on the model with its parameters from block runs of the extracted core and the schematic blocks (transistor figures on the same netlists).
+Made by ``signoff run signoff/cirquad.toml`` on 2026-12-25, on the model with its parameters from block runs of the extracted core and the schematic blocks (transistor figures on the same netlists).
 
 .. list-table::
    :header-rows: 1
@@ -221,6 +221,14 @@ Made by ``test`` on 2026-12-25, on the model with its parameters from block runs
      - 6.618e-14
      - 5.265e-14
      - 8.968e-14
+   * - iba0
+     - 2.573e-07
+     - 2.295e-07
+     - 2.995e-07
+   * - ibb0
+     - 2.573e-07
+     - 2.295e-07
+     - 2.995e-07
    * - ibcfl
      - 2.607e-07
      - 2.734e-07
@@ -243,12 +251,12 @@ Made by ``test`` on 2026-12-25, on the model with its parameters from block runs
      - 1.7e-08
    * - ka
      - 1.107
-     - 1.072
-     - 1.106
+     - 1.073
+     - 1.11
    * - kb
-     - 1.2
-     - 1.174
-     - 1.207
+     - 1.201
+     - 1.177
+     - 1.209
    * - kbw
      - 1
      - 1
@@ -265,33 +273,49 @@ Made by ``test`` on 2026-12-25, on the model with its parameters from block runs
      - -1.024
      - -1.005
      - -1.043
+   * - kla
+     - -0.006975
+     - -0.01502
+     - 0.004455
+   * - klb
+     - -0.04102
+     - -0.04681
+     - -0.02233
    * - ktap
      - 0.06132
      - 0.06132
      - 0.06133
    * - na
-     - 1.65
-     - 1.61
-     - 1.67
+     - 1.658
+     - 1.619
+     - 1.686
    * - nb
-     - 1.66
-     - 1.63
-     - 1.7
+     - 1.668
+     - 1.643
+     - 1.713
    * - nc
      - 1.86
      - 2.07
      - 1.61
    * - nf
-     - 1.185
-     - 1.236
+     - 1.186
+     - 1.235
      - 1.254
    * - ng
      - 1.35
      - 1.404
      - 1.404
+   * - nla
+     - 0.3483
+     - 0.3044
+     - 0.3751
+   * - nlb
+     - 0.3483
+     - 0.3179
+     - 0.3904
    * - npre
-     - 1.59
-     - 1.51
+     - 1.6
+     - 1.5
      - 1.7
    * - offa
      - -0.009
@@ -350,33 +374,33 @@ Made by ``test`` on 2026-12-25, on the model with its parameters from block runs
      - 0.5742
      - 0.3813
    * - vgs1
-     - 0.1568
+     - 0.1567
      - 0.2059
      - 0.1099
    * - vgs2
-     - 0.1568
+     - 0.1566
      - 0.2059
-     - 0.1098
+     - 0.1099
    * - vih
      - 1.167
      - 1.039
      - 1.286
    * - vmid
-     - 0.7317
+     - 0.7316
      - 0.5433
      - 0.9607
    * - voff
-     - -2.21e-06
-     - 4.622e-05
-     - -0.0006753
+     - -2.151e-06
+     - 4.786e-05
+     - -0.0006698
    * - vst
      - 0.5318
      - 0.3197
      - 0.7881
    * - vw
-     - 0.1544
-     - 0.1791
-     - 0.1128
+     - 0.1546
+     - 0.1792
+     - 0.1133
 
 Corners with no parameters: none.
 
@@ -392,6 +416,10 @@ Trim over mismatch samples
 The production trim of cirquad/trim.py runs on the model at 27 C and 1.2 V
 with the parameters of each mismatch sample (the ``trim_model`` bench at 200
 fixed seeds a corner). The residual is the trimmed frequency against 50 kHz.
+About the first 250 samples of this run made their block runs before the vo1
+and vo2 sweeps were split in two halves and the 1e12 ohm shunts were added
+(design failures, "Model block runs stalled on operating points"); the two
+versions gave the same parameters at tt within 0.2 %.
 
 .. begin trim
 .. end trim
@@ -417,79 +445,79 @@ Made by ``make records-codes`` on 2026-12-25, on the model with its parameters f
      - model error (%)
    * - tt
      - 0
-     - 31.664
+     - 34.529
      - 34.390
-     - -7.93
+     - +0.40
    * - tt
      - 21
-     - 42.083
+     - 43.037
      - 43.079
-     - -2.31
+     - -0.10
    * - tt
      - 42
-     - 52.395
+     - 51.104
      - 50.926
-     - +2.88
+     - +0.35
    * - tt
      - 63
-     - 62.582
+     - 58.821
      - 58.086
-     - +7.74
+     - +1.27
    * - tt
      - 0 to 63
-     - 31.66 to 62.58
+     - 34.53 to 58.82
      - 
-     - steps 482 to 499 Hz
+     - steps 358 to 418 Hz
    * - ss_cold
      - 0
-     - 27.841
+     - 30.128
      - 30.216
-     - -7.86
+     - -0.29
    * - ss_cold
      - 21
-     - 37.122
+     - 37.873
      - 38.033
-     - -2.40
+     - -0.42
    * - ss_cold
      - 42
-     - 46.298
+     - 45.204
      - 45.096
-     - +2.67
+     - +0.24
    * - ss_cold
      - 63
-     - 55.377
+     - 52.223
      - 51.503
-     - +7.52
+     - +1.40
    * - ss_cold
      - 0 to 63
-     - 27.84 to 55.38
+     - 30.13 to 52.22
      - 
-     - steps 430 to 447 Hz
+     - steps 329 to 383 Hz
    * - ff_hot
      - 0
-     - 34.872
+     - 38.090
      - 37.560
-     - -7.16
+     - +1.41
    * - ff_hot
      - 21
-     - 46.401
+     - 47.413
      - 47.268
-     - -1.83
+     - +0.31
    * - ff_hot
      - 42
-     - 57.784
+     - 56.250
      - 55.952
-     - +3.28
+     - +0.53
    * - ff_hot
      - 63
-     - 68.980
+     - 64.686
      - 63.829
-     - +8.07
+     - +1.34
    * - ff_hot
      - 0 to 63
-     - 34.87 to 68.98
+     - 38.09 to 64.69
      - 
-     - steps 524 to 576 Hz
+     - steps 390 to 461 Hz
 
 Corners whose run gave no figure: none.
 
@@ -500,10 +528,57 @@ Corners whose run gave no figure: none.
 Long spectrum of vo1
 --------------------
 
-After the trim on the model, vo1 is run for 45 ms at each corner and its
+After the trim on the model, vo1 is run for 50 ms at each corner and its
 spectrum is taken over 2000 cycles with a Hann window (``spectrum``).
 
 .. begin spectrum
+
+Made by ``make records-spectrum`` on 2026-12-25, on the model with its parameters from block runs of the extracted core and the schematic blocks (transistor figures on the same netlists).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code
+     - cycles
+     - amplitude (mV)
+     - THD (%)
+     - HD2 (dBc)
+     - HD3 (dBc)
+     - HD4 (dBc)
+     - HD5 (dBc)
+   * - tt
+     - 39
+     - 2000
+     - 29.30
+     - 0.359
+     - -53.6
+     - -50.7
+     - -89.3
+     - -97.0
+   * - ss_cold
+     - 55
+     - 2000
+     - 30.96
+     - 0.410
+     - -54.8
+     - -48.7
+     - -89.3
+     - -92.3
+   * - ff_hot
+     - 25
+     - 2000
+     - 30.44
+     - 0.786
+     - -42.9
+     - -49.9
+     - -81.6
+     - -96.0
+
+Corners whose run gave no figure: none.
+
+.. image:: model_spectrum.png
+
 .. end spectrum
 
 Amplitude against aref
@@ -513,4 +588,71 @@ The settled vo1 amplitude at code 32 for aref from 0.3 to 0.9 V
 (``aref_sweep``).
 
 .. begin aref
+
+Made by ``make records-aref`` on 2026-12-25, on the model with its parameters from block runs of the extracted core and the schematic blocks (transistor figures on the same netlists).
+
+.. list-table::
+   :header-rows: 1
+
+   * - aref (V)
+     - tt (mV)
+     - ss_cold (mV)
+     - ff_hot (mV)
+   * - 0.30
+     - 19.16
+     - 20.32
+     - 19.92
+   * - 0.35
+     - 20.97
+     - 22.28
+     - 21.79
+   * - 0.40
+     - 22.73
+     - 24.18
+     - 23.58
+   * - 0.45
+     - 24.44
+     - 26.04
+     - 25.32
+   * - 0.50
+     - 26.11
+     - 27.88
+     - 27.01
+   * - 0.55
+     - 27.77
+     - 29.70
+     - 28.67
+   * - 0.60
+     - 29.40
+     - 31.51
+     - 30.30
+   * - 0.65
+     - 31.03
+     - 33.33
+     - 31.90
+   * - 0.70
+     - 32.65
+     - 35.16
+     - 33.49
+   * - 0.75
+     - 34.26
+     - 37.00
+     - 35.07
+   * - 0.80
+     - 35.88
+     - 38.85
+     - 36.64
+   * - 0.85
+     - 37.51
+     - 40.74
+     - 38.20
+   * - 0.90
+     - 39.14
+     - 42.65
+     - 39.76
+
+Corners whose run gave no figure: none.
+
+.. image:: model_aref.png
+
 .. end aref

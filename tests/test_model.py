@@ -157,3 +157,22 @@ def test_bias_law_is_a_line_in_the_log_of_the_bias():
 def test_bias_law_needs_two_currents():
     with pytest.raises(model.ModelError):
         model.bias_law("b", [(250e-9, {"i": 2.6e-7, "n": 1.6})], 250e-9)
+
+
+def write_sweep(path, values):
+    rows = [" v-sweep i(x)"] + [f" {v:.4f} {2 * v:.4f}" for v in values]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_sweep_halves_are_joined_in_order(tmp_path):
+    write_sweep(tmp_path / "sweep_a_up.txt", [0.01 * k for k in range(16)])
+    write_sweep(tmp_path / "sweep_a_down.txt", [-0.01 * k for k in range(1, 16)])
+    sweep = model._sweep(tmp_path, "sweep_a.txt", ["i(x)"])
+    assert list(np.round(sweep["v-sweep"], 4)) == [round(0.01 * k, 4) for k in range(-15, 16)]
+    assert np.allclose(sweep["i(x)"], 2 * sweep["v-sweep"])
+
+
+def test_sweep_half_missing_fails(tmp_path):
+    write_sweep(tmp_path / "sweep_a_up.txt", [0.01 * k for k in range(16)])
+    with pytest.raises(model.ModelError):
+        model._sweep(tmp_path, "sweep_a.txt", ["i(x)"])

@@ -64,8 +64,8 @@ The macro has no clocked logic. The trim bits drive the DAC's switches directly,
 | loop_overshoot | ≤ 25 | % | extracted core, other blocks schematic | 2.961 | 1.345 | 13.6 |
 | ota_phase_margin | ≥ 45 | deg | schematic | 104.4 | 105.6 | 107.6 |
 | vcm_phase_margin | ≥ 45 | deg | extracted core | 71.76 | 66.43 | 70.77 |
-| model_agreement | ≥ -3 and ≤ 3 | % | none | no figure | no figure | no figure |
-| model_trim | ≥ 49.25 and ≤ 50.75 | kHz | none | no figure | no figure | no figure |
+| model_agreement | ≥ -3 and ≤ 3 | % | model against extracted core, other blocks schematic | 0.05533 | -0.06815 | 0.3327 |
+| model_trim | ≥ 49.25 and ≤ 50.75 | kHz | model, parameters from extracted core, other blocks schematic | 49.9 to 50.04 | 49.91 to 50.07 | 49.79 to 50.13 |
 | restart | ≤ 1.5 | ms | extracted core, other blocks schematic | 0.0502 | 0.06658 | 0.2522 |
 | preamp_start | ≥ 40 | mV | schematic | 70.6 | 61.89 | 84 |
 | recover_from_upper_limit | ≤ 1.5 | ms | extracted core, other blocks schematic | 0.6082 | 0.7327 | 0.3617 |
@@ -74,7 +74,7 @@ The macro has no clocked logic. The trim bits drive the DAC's switches directly,
 | wide_metal_spacing | ≤ 0 |  | drawn core (GDS) | 0 | 0 | 0 |
 | core_phase | ≥ 87 and ≤ 93 | deg | extracted core | 90.43 | 90.6 | 90.16 |
 
-Figures from `signoff run signoff/cirquad.toml and signoff/core.toml, 2026-12-25`. The netlist column says what each row was judged on: the extracted core, the extracted core with the other blocks as schematics, schematics alone, or the drawn core's GDS. A cell gives the range over the points that the row runs at that corner (supply and temperature points, or mismatch samples). A row that misses or gives no figure somewhere is listed in signoff/pending.
+Figures from `signoff run signoff/cirquad.toml and signoff/core.toml, 2026-12-25`. The netlist column says what each row was judged on: the extracted core, the extracted core with the other blocks as schematics, schematics alone, the drawn core's GDS, or the model. A cell gives the range over the points that the row runs at that corner (supply and temperature points, or mismatch samples). A row that misses or gives no figure somewhere is listed in signoff/pending.
 <!-- end of results -->
 
 Rows judged on both netlists: the core's own phase (core_phase) is 90.38, 90.59 and 90.08 degrees on the schematic and 90.43, 90.60 and 90.16 extracted; the vcm buffer's margin is 70.6, 64.1 and 69.3 degrees on the schematic and 71.8, 66.4 and 70.8 extracted (resonator and `vcm` benches; the schematic figures from runs of 2026-12-24). Both rows are met on both netlists. The oscillator rows were not rerun on the schematic core with the final loop.
