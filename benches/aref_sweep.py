@@ -15,9 +15,8 @@ SETTLED = (2.0e-3, 3.0e-3)
 def main():
     env = osc.environment()
     temp, vdd, header = osc.corner_point(env)
-    folder = Path(env["SIGNOFF_DIR"])
-
     params = osc.model_params(env, header, temp, vdd)
+    folder = Path(env["SIGNOFF_DIR"])
 
     rows = []
     for aref in AREF:

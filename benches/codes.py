@@ -18,10 +18,8 @@ def frequency(env, name, header, code, vdd, params=None):
 def main():
     env = osc.environment()
     temp, vdd, header = osc.corner_point(env)
-    folder = Path(env["SIGNOFF_DIR"])
-
-    # BLOCK RUNS
     params = osc.model_params(env, header, temp, vdd)
+    folder = Path(env["SIGNOFF_DIR"])
 
     # MODEL AT EVERY CODE, TRANSISTORS AT A FEW
     rows = []

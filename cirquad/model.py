@@ -386,6 +386,19 @@ def _sweep(folder, name, columns):
     return {key: np.concatenate([halves[0][key], halves[1][key]]) for key in halves[1]}
 
 
+def _end_fits(folder, side, ut):
+    """(bias, tanh fit) of FCS-A or FCS-B at each end of the code."""
+    columns, drive, current, bias = {
+        "a": (A_COLUMNS, lambda s: s["v(xdut.xcore.w)"] - s["v(vo2)"], "i(vsvo1)", "i(vsiba)"),
+        "b": (B_COLUMNS, lambda s: s["v(vo1)"] - s["v(vcmq)"], "i(vsvo2)", "i(vsibb)"),
+    }[side]
+    fits = []
+    for code in BIAS_CODES[:-1]:
+        sweep = _sweep(folder, f"sweep_{side}{code}.txt", columns)
+        fits.append((float(np.median(sweep[bias])), fit_tanh(drive(sweep), sweep[current], ut)))
+    return fits
+
+
 def extract(folder, temp, vdd):
     """Model parameters from the block runs left in folder."""
     ut = K_OVER_Q * (temp + 273.15)
@@ -433,23 +446,13 @@ def extract(folder, temp, vdd):
     p["offio1"] = fio1["x0"]
     slope_vo2 = np.polyfit(a["v-sweep"], a["i(vsvo2)"], 1)[0]
     p["g2"] = max(-slope_vo2, 1e-12)
-    pairs_a = [(iba, fa)]
-    for code in BIAS_CODES[:-1]:
-        end = _sweep(folder, f"sweep_a{code}.txt", A_COLUMNS)
-        fit = fit_tanh(end["v(xdut.xcore.w)"] - end["v(vo2)"], end["i(vsvo1)"], ut)
-        pairs_a.append((float(np.median(end["i(vsiba)"])), fit))
-    p.update(bias_law("a", pairs_a, iba))
+    p.update(bias_law("a", [(iba, fa)] + _end_fits(folder, "a", ut), iba))
 
     # FCS-B AND FCS-C
     b = _sweep(folder, "sweep_b.txt", B_COLUMNS)
     fb = fit_tanh(b["v(vo1)"] - b["v(vcmq)"], b["i(vsvo2)"], ut)
     p["offb"] = fb["x0"]
-    pairs_b = [(ibb, fb)]
-    for code in BIAS_CODES[:-1]:
-        end = _sweep(folder, f"sweep_b{code}.txt", B_COLUMNS)
-        fit = fit_tanh(end["v(vo1)"] - end["v(vcmq)"], end["i(vsvo2)"], ut)
-        pairs_b.append((float(np.median(end["i(vsibb)"])), fit))
-    p.update(bias_law("b", pairs_b, ibb))
+    p.update(bias_law("b", [(ibb, fb)] + _end_fits(folder, "b", ut), ibb))
     fio2 = fit_tanh(b["v(vo1)"] - b["v(vcmq)"], b["i(vio2)"], ut)
     p["kio2"] = -fio2["i"] / fb["i"]
     ibw = fb["i"] * np.tanh((b["v(vo1)"] - b["v(vcmq)"] - fb["x0"]) / (2 * fb["n"] * ut))

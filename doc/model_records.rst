@@ -406,7 +406,11 @@ Corners with no parameters: none.
 
 .. end parameters
 
-Each record below is a make target. Its table and plot below are written by
+Each record below is a make target. The frequency-against-code, spectrum and
+aref records ran before the block runs' vo1 and vo2 sweeps were split in two
+halves and the 1e12 ohm shunts were added (design failures, "Model block runs
+stalled on operating points"); the two versions gave the same parameters at
+tt within 0.2 %. Its table and plot below are written by
 cirquad/records.py from the target's own run, and name the command and the day
 of that run. A run that gave no figure is listed as such.
 
