@@ -63,6 +63,7 @@ crossings: layout
 # long records on the model, outside CI: each writes its table into doc/model_records.rst and
 # its plot into doc/ (committed as generated files), failures as well as passes
 RECORD_JOBS = 7
+RECORD_CORNER_JOBS = 3
 records: records-trim records-codes records-spectrum records-aref
 
 records-trim: layout model
@@ -77,6 +78,6 @@ RECORD_BENCH_spectrum = spectrum
 RECORD_BENCH_aref = aref_sweep
 records-codes records-spectrum records-aref: records-%: layout model
 	mkdir -p build/records
-	signoff sim signoff/cirquad.toml $(RECORD_BENCH_$*) --corner tt,ss_cold,ff_hot -j 3 --out build/records/$* \
+	signoff sim signoff/cirquad.toml $(RECORD_BENCH_$*) --corner tt,ss_cold,ff_hot -j $(RECORD_CORNER_JOBS) --out build/records/$* \
 		> build/records/$*.log 2>&1 || echo "records-$*: a corner failed, see the record"
 	python3 cirquad/records.py $* build/records/$* "make records-$*"

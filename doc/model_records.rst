@@ -406,11 +406,7 @@ Corners with no parameters: none.
 
 .. end parameters
 
-Each record below is a make target. The frequency-against-code, spectrum and
-aref records ran before the block runs' vo1 and vo2 sweeps were split in two
-halves and the 1e12 ohm shunts were added (design failures, "Model block runs
-stalled on operating points"); the two versions gave the same parameters at
-tt within 0.2 %. Its table and plot below are written by
+Each record below is a make target. Its table and plot below are written by
 cirquad/records.py from the target's own run, and name the command and the day
 of that run. A run that gave no figure is listed as such.
 
@@ -449,79 +445,79 @@ Made by ``make records-codes`` on 2026-12-25, on the model with its parameters f
      - model error (%)
    * - tt
      - 0
-     - 34.529
+     - 34.537
      - 34.390
-     - +0.40
+     - +0.43
    * - tt
      - 21
-     - 43.037
+     - 43.045
      - 43.079
-     - -0.10
+     - -0.08
    * - tt
      - 42
-     - 51.104
+     - 51.115
      - 50.926
-     - +0.35
+     - +0.37
    * - tt
      - 63
-     - 58.821
+     - 58.835
      - 58.086
-     - +1.27
+     - +1.29
    * - tt
      - 0 to 63
-     - 34.53 to 58.82
+     - 34.54 to 58.84
      - 
-     - steps 358 to 418 Hz
+     - steps 361 to 418 Hz
    * - ss_cold
      - 0
-     - 30.128
+     - 30.134
      - 30.216
-     - -0.29
+     - -0.27
    * - ss_cold
      - 21
-     - 37.873
+     - 37.880
      - 38.033
-     - -0.42
+     - -0.40
    * - ss_cold
      - 42
-     - 45.204
+     - 45.212
      - 45.096
-     - +0.24
+     - +0.26
    * - ss_cold
      - 63
-     - 52.223
+     - 52.233
      - 51.503
-     - +1.40
+     - +1.42
    * - ss_cold
      - 0 to 63
-     - 30.13 to 52.22
+     - 30.13 to 52.23
      - 
-     - steps 329 to 383 Hz
+     - steps 329 to 382 Hz
    * - ff_hot
      - 0
-     - 38.090
+     - 38.099
      - 37.560
-     - +1.41
+     - +1.44
    * - ff_hot
      - 21
-     - 47.413
+     - 47.424
      - 47.268
-     - +0.31
+     - +0.33
    * - ff_hot
      - 42
-     - 56.250
+     - 56.263
      - 55.952
-     - +0.53
+     - +0.56
    * - ff_hot
      - 63
-     - 64.686
+     - 64.700
      - 63.829
-     - +1.34
+     - +1.37
    * - ff_hot
      - 0 to 63
-     - 38.09 to 64.69
+     - 38.10 to 64.70
      - 
-     - steps 390 to 461 Hz
+     - steps 390 to 460 Hz
 
 Corners whose run gave no figure: none.
 
@@ -554,7 +550,7 @@ Made by ``make records-spectrum`` on 2026-12-25, on the model with its parameter
    * - tt
      - 39
      - 2000
-     - 29.30
+     - 29.31
      - 0.359
      - -53.6
      - -50.7
@@ -607,27 +603,27 @@ Made by ``make records-aref`` on 2026-12-25, on the model with its parameters fr
      - 20.32
      - 19.92
    * - 0.35
-     - 20.97
+     - 20.98
      - 22.28
      - 21.79
    * - 0.40
      - 22.73
      - 24.18
-     - 23.58
+     - 23.59
    * - 0.45
      - 24.44
      - 26.04
      - 25.32
    * - 0.50
-     - 26.11
+     - 26.12
      - 27.88
-     - 27.01
+     - 27.02
    * - 0.55
      - 27.77
      - 29.70
      - 28.67
    * - 0.60
-     - 29.40
+     - 29.41
      - 31.51
      - 30.30
    * - 0.65
@@ -636,23 +632,23 @@ Made by ``make records-aref`` on 2026-12-25, on the model with its parameters fr
      - 31.90
    * - 0.70
      - 32.65
-     - 35.16
+     - 35.15
      - 33.49
    * - 0.75
-     - 34.26
-     - 37.00
+     - 34.27
+     - 36.99
      - 35.07
    * - 0.80
-     - 35.88
+     - 35.89
      - 38.85
      - 36.64
    * - 0.85
      - 37.51
-     - 40.74
+     - 40.73
      - 38.20
    * - 0.90
-     - 39.14
-     - 42.65
+     - 39.15
+     - 42.64
      - 39.76
 
 Corners whose run gave no figure: none.
