@@ -66,10 +66,15 @@ RECORD_JOBS = 7
 RECORD_CORNER_JOBS = 3
 records: records-trim records-codes records-spectrum records-aref
 
+# one run a corner, so that a corner can be made again alone (TRIM_CORNERS=ff_hot)
+TRIM_CORNERS = tt ss_cold ff_hot
 records-trim: layout model
-	mkdir -p build/records
-	signoff sim signoff/cirquad.toml trim_model --samples 200 -j $(RECORD_JOBS) --out build/records/trim \
-		> build/records/trim.log 2>&1 || echo "records-trim: some samples missed, see the record"
+	mkdir -p build/records/trim
+	for corner in $(TRIM_CORNERS); do \
+		signoff sim signoff/cirquad.toml trim_model --corner $$corner --samples 200 -j $(RECORD_JOBS) \
+			--out build/records/trim/$$corner > build/records/trim/$$corner.log 2>&1 \
+			|| echo "records-trim: some samples missed at $$corner, see the record"; \
+	done
 	python3 cirquad/records.py trim build/records/trim "make records-trim"
 
 # the other records run their bench once at each corner

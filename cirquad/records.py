@@ -5,6 +5,7 @@ import argparse
 import csv
 import datetime
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -44,11 +45,13 @@ def figures_of(run, names):
     log = run / "command.log"
     if not log.is_file():
         return None, "no command.log"
+    if not log.read_text(errors="replace").strip():
+        return None, "command.log is empty: the run stopped before it printed anything"
     values = load_figures(log)
     missing = [name for name in names if name not in values]
     if missing:
         lines = [line.strip() for line in log.read_text(errors="replace").splitlines() if line.strip()]
-        return None, lines[-1][:160] if lines else "empty command.log"
+        return None, re.sub(r"/\S+", "(run folder)", lines[-1])[:160] if lines else "empty command.log"
     return values, None
 
 
@@ -118,7 +121,7 @@ def record_trim(folder, command):
     residuals = {}
     for corner in CORNERS:
         values = []
-        for run in runs(folder, "trim_model", corner):
+        for run in runs(Path(folder) / corner, "trim_model", corner):
             figures, reason = figures_of(run, ["f_khz", "code"])
             if figures is None:
                 failures.append(f"{run.name}: {reason}")

@@ -422,6 +422,53 @@ and vo2 sweeps were split in two halves and the 1e12 ohm shunts were added
 versions gave the same parameters at tt within 0.2 %.
 
 .. begin trim
+
+Made by ``make records-trim`` on 2026-12-25, on the model with its parameters from block runs of the extracted core and the schematic blocks (transistor figures on the same netlists).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - samples trimmed
+     - mean (%)
+     - sigma (%)
+     - lowest (%)
+     - highest (%)
+     - inside 50 kHz +-1.5 %
+   * - tt
+     - 200
+     - +0.012
+     - 0.216
+     - -0.416
+     - +0.478
+     - 200 (100.0 %)
+   * - ss_cold
+     - 195
+     - -0.131
+     - 0.295
+     - -2.698
+     - +0.329
+     - 194 (99.5 %)
+   * - ff_hot
+     - 0
+     - 
+     - 
+     - 
+     - 
+     - 
+
+The worst residual is -2.698 % (ss_cold).
+
+Samples whose run gave no figure:
+
+- ss_cold_temp_27_vdd_1.2_sample_14: trim_model: ngspice failed in (run folder) see (run folder) and (run folder)
+- ss_cold_temp_27_vdd_1.2_sample_18: trim_model: ngspice failed in (run folder) see (run folder) and (run folder)
+- ss_cold_temp_27_vdd_1.2_sample_22: trim_model: ngspice failed in (run folder) see (run folder) and (run folder)
+- ss_cold_temp_27_vdd_1.2_sample_26: command.log is empty: the run stopped before it printed anything
+- ss_cold_temp_27_vdd_1.2_sample_44: trim_model: ngspice failed in (run folder) see (run folder) and (run folder)
+
+.. image:: model_trim_residual.png
+
 .. end trim
 
 Frequency against code
