@@ -33,11 +33,11 @@ Made by ``signoff run signoff/cirquad.toml`` on 2026-12-25, on the model with it
      - transistors
    * - tt
      - frequency (kHz)
-     - 47.312
+     - 47.322
      - 47.286
    * - tt
      - amplitude (mV)
-     - 29.40
+     - 29.41
      - 29.74
    * - tt
      - phase (deg)
@@ -49,15 +49,15 @@ Made by ``signoff run signoff/cirquad.toml`` on 2026-12-25, on the model with it
      - 0.572
    * - tt
      - CPU of the run (s)
-     - 0.14
-     - 43.83
+     - 0.25
+     - 58.43
    * - tt
      - frequency error (%)
-     - +0.06
+     - +0.08
      - 
    * - ss_cold
      - frequency (kHz)
-     - 41.771
+     - 41.779
      - 41.799
    * - ss_cold
      - amplitude (mV)
@@ -65,7 +65,7 @@ Made by ``signoff run signoff/cirquad.toml`` on 2026-12-25, on the model with it
      - 30.89
    * - ss_cold
      - phase (deg)
-     - 89.94
+     - 89.95
      - 89.93
    * - ss_cold
      - t90 (ms)
@@ -73,15 +73,15 @@ Made by ``signoff run signoff/cirquad.toml`` on 2026-12-25, on the model with it
      - 0.748
    * - ss_cold
      - CPU of the run (s)
-     - 0.14
-     - 43.72
+     - 0.15
+     - 59.38
    * - ss_cold
      - frequency error (%)
-     - -0.07
+     - -0.05
      - 
    * - ff_hot
      - frequency (kHz)
-     - 52.108
+     - 52.120
      - 51.935
    * - ff_hot
      - amplitude (mV)
@@ -93,18 +93,18 @@ Made by ``signoff run signoff/cirquad.toml`` on 2026-12-25, on the model with it
      - 89.93
    * - ff_hot
      - t90 (ms)
-     - 0.411
+     - 0.410
      - 0.338
    * - ff_hot
      - CPU of the run (s)
-     - 0.14
-     - 40.75
+     - 0.21
+     - 50.14
    * - ff_hot
      - frequency error (%)
-     - +0.33
+     - +0.36
      - 
 
-CPU of the block runs that give the parameters: tt 55 s, ss_cold 71 s, ff_hot 48 s.
+CPU of the block runs that give the parameters: tt 97 s, ss_cold 95 s, ff_hot 92 s.
 
 Corners whose run gave no figure: none.
 
@@ -131,60 +131,60 @@ Made by ``signoff run signoff/cirquad.toml`` on 2026-12-25, on the model with it
      - ff_hot
    * - a0
      - 0.02485
-     - 0.02477
+     - 0.02478
      - 0.0247
    * - a1
      - 0.04971
-     - 0.04954
-     - 0.0497
+     - 0.04955
+     - 0.04972
    * - a2
-     - 0.09941
-     - 0.09907
-     - 0.09975
+     - 0.09942
+     - 0.09909
+     - 0.09977
    * - a3
      - 0.1988
-     - 0.1981
-     - 0.1998
+     - 0.1982
+     - 0.1999
    * - a4
-     - 0.3976
-     - 0.3962
-     - 0.4
+     - 0.3977
+     - 0.3963
+     - 0.4001
    * - a5
-     - 0.7951
-     - 0.7922
-     - 0.8006
+     - 0.7953
+     - 0.7924
+     - 0.8008
    * - a64
      - 1.592
      - 1.588
-     - 1.601
+     - 1.602
    * - b0
      - 0.02485
-     - 0.02477
+     - 0.02478
      - 0.0247
    * - b1
      - 0.04971
-     - 0.04954
-     - 0.0497
+     - 0.04955
+     - 0.04972
    * - b2
-     - 0.09941
-     - 0.09907
-     - 0.09975
+     - 0.09942
+     - 0.09909
+     - 0.09977
    * - b3
      - 0.1988
-     - 0.1981
-     - 0.1998
+     - 0.1982
+     - 0.1999
    * - b4
-     - 0.3976
-     - 0.3962
-     - 0.4
+     - 0.3977
+     - 0.3963
+     - 0.4001
    * - b5
-     - 0.7951
-     - 0.7922
-     - 0.8006
+     - 0.7953
+     - 0.7924
+     - 0.8008
    * - b64
      - 1.592
      - 1.588
-     - 1.601
+     - 1.602
    * - c1
      - 1.104e-11
      - 1.204e-11
@@ -206,44 +206,44 @@ Made by ``signoff run signoff/cirquad.toml`` on 2026-12-25, on the model with it
      - 5e-13
      - 5e-13
    * - g2
-     - 8.556e-08
-     - 7.679e-08
-     - 1.001e-07
+     - 8.559e-08
+     - 7.682e-08
+     - 1.002e-07
    * - gpre
      - 3.185
-     - 3.039
-     - 3.231
+     - 3.04
+     - 3.232
    * - hold_sink
      - 20
      - 20
      - 20
    * - iab0
-     - 6.618e-14
-     - 5.265e-14
-     - 8.968e-14
+     - 6.622e-14
+     - 5.267e-14
+     - 8.974e-14
    * - iba0
      - 2.573e-07
      - 2.295e-07
-     - 2.995e-07
+     - 2.996e-07
    * - ibb0
      - 2.573e-07
      - 2.295e-07
-     - 2.995e-07
+     - 2.996e-07
    * - ibcfl
-     - 2.607e-07
-     - 2.734e-07
-     - 2.293e-07
+     - 2.608e-07
+     - 2.735e-07
+     - 2.295e-07
    * - ibcst
-     - 4.489e-07
-     - 4.204e-07
-     - 4.259e-07
+     - 4.49e-07
+     - 4.205e-07
+     - 4.261e-07
    * - idd0
-     - 3.795e-06
+     - 3.796e-06
      - 3.28e-06
-     - 4.623e-06
+     - 4.625e-06
    * - isf
-     - 6.339e-09
-     - 8.115e-09
+     - 6.342e-09
+     - 8.117e-09
      - 1.045e-08
    * - ito
      - 1.7e-08
@@ -268,19 +268,19 @@ Made by ``signoff run signoff/cirquad.toml`` on 2026-12-25, on the model with it
    * - kio1
      - -0.9982
      - -1.009
-     - -1.024
+     - -1.019
    * - kio2
      - -1.024
      - -1.005
      - -1.043
    * - kla
-     - -0.006975
-     - -0.01502
-     - 0.004455
+     - -0.006985
+     - -0.01503
+     - 0.004436
    * - klb
-     - -0.04102
+     - -0.04103
      - -0.04681
-     - -0.02233
+     - -0.02235
    * - ktap
      - 0.06132
      - 0.06132
@@ -335,11 +335,11 @@ Made by ``signoff run signoff/cirquad.toml`` on 2026-12-25, on the model with it
      - -0.01
    * - opre
      - 0.7687
-     - 0.7009
+     - 0.7008
      - 0.8089
    * - r1
      - 1.015e+06
-     - 1.309e+06
+     - 1.308e+06
      - 7.042e+05
    * - rin
      - 3.925e+06
@@ -350,9 +350,9 @@ Made by ``signoff run signoff/cirquad.toml`` on 2026-12-25, on the model with it
      - 3e+07
      - 3e+07
    * - taux
-     - 8.112e-08
-     - 9.232e-08
-     - 7.586e-08
+     - 8.111e-08
+     - 9.231e-08
+     - 7.585e-08
    * - tf
      - 2e-05
      - 2e-05
@@ -362,13 +362,13 @@ Made by ``signoff run signoff/cirquad.toml`` on 2026-12-25, on the model with it
      - 6e-05
      - 6e-05
    * - trel
-     - 7.715e-05
+     - 7.716e-05
      - 0.0001257
-     - 4.445e-05
+     - 4.446e-05
    * - vcmoff
-     - 0.003717
+     - 0.003719
      - -0.002646
-     - 0.009693
+     - 0.009695
    * - vcmq0
      - 0.486
      - 0.5742
@@ -379,28 +379,28 @@ Made by ``signoff run signoff/cirquad.toml`` on 2026-12-25, on the model with it
      - 0.1099
    * - vgs2
      - 0.1566
-     - 0.2059
+     - 0.2058
      - 0.1099
    * - vih
      - 1.167
      - 1.039
      - 1.286
    * - vmid
-     - 0.7316
-     - 0.5433
-     - 0.9607
+     - 0.7315
+     - 0.5432
+     - 0.9606
    * - voff
-     - -2.151e-06
-     - 4.786e-05
-     - -0.0006698
+     - -6.27e-07
+     - 5.112e-05
+     - -0.0006676
    * - vst
      - 0.5318
-     - 0.3197
+     - 0.3199
      - 0.7881
    * - vw
-     - 0.1546
+     - 0.1547
      - 0.1792
-     - 0.1133
+     - 0.1134
 
 Corners with no parameters: none.
 
@@ -416,10 +416,16 @@ Trim over mismatch samples
 The production trim of cirquad/trim.py runs on the model at 27 C and 1.2 V
 with the parameters of each mismatch sample (the ``trim_model`` bench at 200
 fixed seeds a corner). The residual is the trimmed frequency against 50 kHz.
-About the first 250 samples of this run made their block runs before the vo1
-and vo2 sweeps were split in two halves and the 1e12 ohm shunts were added
-(design failures, "Model block runs stalled on operating points"); the two
-versions gave the same parameters at tt within 0.2 %.
+The tt samples and the first 50 or so at ss_cold made their block runs before
+the vo1 and vo2 sweeps were split in two halves and the 1e12 ohm shunts were
+added (design failures, "Model block runs stalled on operating points"); the
+two versions gave the same parameters at tt within 0.2 %. The five ss_cold
+samples whose block runs failed all ran the earlier version.
+
+One ss_cold sample (seed 168) misses: its untrimmed frequency is 38.86 kHz,
+the trim runs out at code 63, and it ends at 48.65 kHz (-2.7 %). The trim
+range, not the procedure, sets this miss, so at ss about one part in 200
+cannot be trimmed into 50 kHz +-1.5 % at 27 C and 1.2 V.
 
 .. begin trim
 

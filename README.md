@@ -64,8 +64,8 @@ The macro has no clocked logic. The trim bits drive the DAC's switches directly,
 | loop_overshoot | ≤ 25 | % | extracted core, other blocks schematic | 2.961 | 1.345 | 13.6 |
 | ota_phase_margin | ≥ 45 | deg | schematic | 104.4 | 105.6 | 107.6 |
 | vcm_phase_margin | ≥ 45 | deg | extracted core | 71.76 | 66.43 | 70.77 |
-| model_agreement | ≥ -3 and ≤ 3 | % | model against extracted core, other blocks schematic | 0.05533 | -0.06815 | 0.3327 |
-| model_trim | ≥ 49.25 and ≤ 50.75 | kHz | model, parameters from extracted core, other blocks schematic | 49.9 to 50.04 | 49.91 to 50.07 | 49.79 to 50.13 |
+| model_agreement | ≥ -3 and ≤ 3 | % | model against extracted core, other blocks schematic | 0.07712 | -0.04936 | 0.3565 |
+| model_trim | ≥ 49.25 and ≤ 50.75 | kHz | model, parameters from extracted core, other blocks schematic | 49.91 to 50.05 | 49.92 to 50.08 | 49.8 to 50.14 |
 | restart | ≤ 1.5 | ms | extracted core, other blocks schematic | 0.0502 | 0.06658 | 0.2522 |
 | preamp_start | ≥ 40 | mV | schematic | 70.6 | 61.89 | 84 |
 | recover_from_upper_limit | ≤ 1.5 | ms | extracted core, other blocks schematic | 0.6082 | 0.7327 | 0.3617 |
@@ -78,6 +78,8 @@ Figures from `signoff run signoff/cirquad.toml and signoff/core.toml, 2026-12-25
 <!-- end of results -->
 
 Rows judged on both netlists: the core's own phase (core_phase) is 90.38, 90.59 and 90.08 degrees on the schematic and 90.43, 90.60 and 90.16 extracted; the vcm buffer's margin is 70.6, 64.1 and 69.3 degrees on the schematic and 71.8, 66.4 and 70.8 extracted (resonator and `vcm` benches; the schematic figures from runs of 2026-12-24). Both rows are met on both netlists. The oscillator rows were not rerun on the schematic core with the final loop.
+
+In the clean-clone CI run of 2026-12-25 signoff/cirquad.toml, signoff/core.toml and signoff/crossings.toml each ended SIGNOFF PASS. signoff/pending still lists two of the project's own items, which no sign-off check covers: the design review's SR4 (IBC moves by more than 2 % just after the release, three attempts recorded, best figure 5.84 %) and a find in the kit's DRC deck.
 
 The trim procedure, the supply current by block, the area, the plots of the sign-off run and the design figures of the block benches (`make blocks`, not bound by the limits) are in the cirquad datasheet (doc/datasheet.rst). The crossings of the specification's ranges that the three corners leave out are recorded in doc/crossings.rst.
 
@@ -99,7 +101,7 @@ Draw the core, compile the model, run the tests and run the sign-off of every co
 
 Other targets: `make model` compiles model/cirquad.va into build/model/cirquad.osdi, `make records` runs the long records on the model (the trim over 200 mismatch samples a corner, frequency against every code, a 2000-cycle spectrum and amplitude against aref) and writes their tables into doc/model_records.rst and their plots into doc/, `make layout` draws the core into build/gds/core.gds and its picture, `make plots` writes the datasheet's plots into doc/ from the osc runs of the last sign-off of signoff/cirquad.toml, `make gmid` rewrites the gm/ID tables in cirquad/gmid/ from ngspice sweeps at the three corners, `make blocks` runs each block bench at each corner, and `make crossings` runs the shortest bench of each block and the oscillator at the eight crossings.
 
-CPU: `make sim` took 2 min of CPU for its one osc run, with the PCells of the layout already built (2026-12-25). One osc point (the trim's two runs at 27 C and 1.2 V, then the run from the enable edge with the aref step) took 105 s of one core with the core as a schematic and 151 s with the extracted core (benches/osc.py run alone at tt under /usr/bin/time, 2026-12-25, while other runs shared the machine). The sign-off run of signoff/cirquad.toml used 119 min of CPU and 19 min 35 s of wall time on 8 cores, shared with the crossings. The whole of .ci/run took 17 min 12 s of wall time (116 min of CPU) on 8 cores in a clean clone with an empty HOME (measured on 2026-12-25).
+CPU: `make sim` took 2 min of CPU for its one osc run, with the PCells of the layout already built (2026-12-25). One osc point (the trim's two runs at 27 C and 1.2 V, then the run from the enable edge with the aref step) took 105 s of one core with the core as a schematic and 151 s with the extracted core (benches/osc.py run alone at tt under /usr/bin/time, 2026-12-25, while other runs shared the machine). The model bench's block runs take 92 to 97 s a corner and a model run 0.15 to 0.25 s, against 50 to 59 s for the same run on transistors (sign-off run in CI). The whole of .ci/run took 27 min 49 s of wall time (181 min of CPU) on 8 cores in a clean clone with an empty HOME (2026-12-25); signoff/cirquad.toml took 19 min of it for its rows and 5.5 min for its two planted faults.
 
 ## Layout of the repository
 
