@@ -16,14 +16,13 @@ def main():
     env = osc.environment()
     temp, vdd, header = osc.corner_point(env)
     params = osc.model_params(env, header, temp, vdd)
-    folder = Path(env["SIGNOFF_DIR"])
 
     rows = []
     for aref in AREF:
         wave = osc.simulate(env, f"aref{aref:.2f}", header, model.FIT_CODE, vdd, T_STOP, aref,
                             params=params, aref=aref)
         rows.append((aref, measure.amplitude(wave["time"], wave["v(vo1)"], *SETTLED)))
-    with open(folder / "aref.csv", "w", newline="") as handle:
+    with open(Path(env["SIGNOFF_DIR"]) / "aref.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["aref_v", "amp_model_mv"])
         for aref, amplitude in rows:

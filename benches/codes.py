@@ -19,7 +19,6 @@ def main():
     env = osc.environment()
     temp, vdd, header = osc.corner_point(env)
     params = osc.model_params(env, header, temp, vdd)
-    folder = Path(env["SIGNOFF_DIR"])
 
     # MODEL AT EVERY CODE, TRANSISTORS AT A FEW
     rows = []
@@ -27,7 +26,7 @@ def main():
         f_model = frequency(env, f"model_code{code}", header, code, vdd, params)
         f_transistors = frequency(env, f"code{code}", header, code, vdd) if code in SPOT_CODES else None
         rows.append((code, f_model, f_transistors))
-    with open(folder / "codes.csv", "w", newline="") as handle:
+    with open(Path(env["SIGNOFF_DIR"]) / "codes.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["code", "f_model_khz", "f_transistors_khz"])
         for code, f_model, f_transistors in rows:
