@@ -420,7 +420,10 @@ The tt samples and the first 50 or so at ss_cold made their block runs before
 the vo1 and vo2 sweeps were split in two halves and the 1e12 ohm shunts were
 added (design failures, "Model block runs stalled on operating points"); the
 two versions gave the same parameters at tt within 0.2 %. The five ss_cold
-samples whose block runs failed all ran the earlier version.
+samples whose block runs failed all ran the earlier version. The ff_hot
+samples ran the final version, and one of them (seed 83) still failed in its
+block runs, so an operating point of the macro can still defeat ngspice about
+once in 200 samples.
 
 One ss_cold sample (seed 168) misses: its untrimmed frequency is 38.86 kHz,
 the trim runs out at code 63, and it ends at 48.65 kHz (-2.7 %). The trim
@@ -456,12 +459,12 @@ Made by ``make records-trim`` on 2026-12-25, on the model with its parameters fr
      - +0.329
      - 194 (99.5 %)
    * - ff_hot
-     - 0
-     - 
-     - 
-     - 
-     - 
-     - 
+     - 199
+     - -0.029
+     - 0.263
+     - -0.555
+     - +0.485
+     - 199 (100.0 %)
 
 The worst residual is -2.698 % (ss_cold).
 
@@ -472,6 +475,7 @@ Samples whose run gave no figure:
 - ss_cold_temp_27_vdd_1.2_sample_22: trim_model: ngspice failed in (run folder) see (run folder) and (run folder)
 - ss_cold_temp_27_vdd_1.2_sample_26: command.log is empty: the run stopped before it printed anything
 - ss_cold_temp_27_vdd_1.2_sample_44: trim_model: ngspice failed in (run folder) see (run folder) and (run folder)
+- ff_hot_temp_27_vdd_1.2_sample_83: trim_model: ngspice failed in (run folder) see (run folder) and (run folder)
 
 .. image:: model_trim_residual.png
 
