@@ -45,26 +45,6 @@ def pull_lines():
     ])
 
 
-def metered_top(run):
-    """Copy of the top level with a 0 V source in series with IBC at the core."""
-    text = (osc.ROOT / "cells" / "cirquad.spice").read_text()
-    lines = text.splitlines()
-    core = [index for index, line in enumerate(lines) if line.lower().startswith("xcore ")]
-    if len(core) != 1:
-        raise osc.BenchError("cirquad.spice: expected one XCORE line")
-    words = lines[core[0]].split()
-    if words.count("ibc") != 1:
-        raise osc.BenchError("cirquad.spice: XCORE must have ibc once among its nets")
-    words[words.index("ibc")] = "ibc_meter"
-    lines[core[0]] = " ".join(words)
-    ends = [index for index, line in enumerate(lines) if line.lower().startswith(".ends")]
-    lines.insert(ends[-1], "Vibc ibc ibc_meter 0 $ bench ammeter")
-    path = Path(run) / "cirquad_metered.spice"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
 def release_time(t, hold, vdd):
     falls = measure.crossings(t, hold, 0.5 * vdd, rising=False)
     falls = falls[falls > osc.T_ENABLE]
@@ -95,7 +75,7 @@ def main():
     vdd = float(env["SIGNOFF_VDD"])
     header = osc.header_at(env["SIGNOFF_HEADER"], float(env["SIGNOFF_TEMP"]), vdd)
     run = Path(env["SIGNOFF_DIR"]) / "clamp"
-    top = metered_top(run)
+    top = osc.metered_top(run, ["ibc"])
     wave = osc.simulate(env, "clamp", header, CODE, vdd, T_STOP, osc.AREF,
                         extra=pull_lines(), probes=(HOLD, IBC), levels={"cirquad": top})
     t, vo1, ibc = wave["time"], wave["v(vo1)"], wave[IBC]

@@ -123,6 +123,28 @@ def upper_levels(env):
     return [cell for cell in ("core", "amp_loop", "cirquad") if cell not in defined]
 
 
+def metered_top(run, nets):
+    """Copy of the top level with a 0 V source (V<net>, read as i(v.xdut.v<net>)) in
+    series with each of the nets at the core's instance."""
+    lines = (ROOT / "cells" / "cirquad.spice").read_text().splitlines()
+    core = [index for index, line in enumerate(lines) if line.lower().startswith("xcore ")]
+    if len(core) != 1:
+        raise BenchError("cirquad.spice: expected one XCORE line")
+    words = lines[core[0]].split()
+    for net in nets:
+        if words.count(net) != 1:
+            raise BenchError(f"cirquad.spice: XCORE must have {net} once among its nets")
+        words[words.index(net)] = f"{net}_meter"
+    lines[core[0]] = " ".join(words)
+    ends = [index for index, line in enumerate(lines) if line.lower().startswith(".ends")]
+    for net in nets:
+        lines.insert(ends[-1], f"V{net} {net} {net}_meter 0 $ bench ammeter")
+    path = Path(run) / "cirquad_metered.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
 def simulate(env, name, header, code, vdd, t_stop, aref_step, load_vo1=0.5e-12, load_vo2=0.5e-12,
              enable=None, extra="", probes=(), levels=None, params=None, aref=AREF):
     """One transient of the macro. extra holds more bench lines, probes more vectors to
