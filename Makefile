@@ -1,10 +1,18 @@
-.PHONY: gmid test model sim plots check blocks layout crossings records records-trim records-codes records-spectrum records-aref
+.PHONY: deps gmid test model sim plots check blocks layout crossings records records-trim records-codes records-spectrum records-aref
+
+# Python packages that the project imports, pinned; every target that runs Python depends on them
+PIP = python3 -m pip install --quiet --disable-pip-version-check
+deps: build/requirements.stamp
+build/requirements.stamp: requirements.txt
+	$(PIP) -r requirements.txt
+	mkdir -p build
+	touch $@
 
 # gm/ID tables, committed as generated files
-gmid:
+gmid: deps
 	python3 cirquad/gmid.py
 
-test:
+test: deps
 	python3 -m pytest -q tests
 
 # Verilog-A model, compiled for ngspice
@@ -17,7 +25,6 @@ build/model/cirquad.osdi: model/cirquad.va
 # The --at values override every row's own supply and temperature points, which leaves one run.
 SIM_WAVE = build/sim/spec/osc/tt_temp_27.0_vdd_1.2/osc/wave.txt
 sim: layout
-	python3 -m pip install --quiet --disable-pip-version-check matplotlib
 	signoff sim signoff/cirquad.toml osc --corner tt --samples 0 --at temp=27 --at vdd=1.2 -j 1 \
 		--out build/sim || echo "sim: some rows miss at tt, see above"
 	python3 cirquad/plots.py build/sim tt=$(SIM_WAVE) --run "make sim" \
@@ -25,8 +32,7 @@ sim: layout
 
 # datasheet plots from the osc runs of the last sign-off of signoff/cirquad.toml (committed as generated files)
 SIGNOFF_OSC = build/signoff/cirquad/spec/osc
-plots:
-	python3 -m pip install --quiet --disable-pip-version-check matplotlib
+plots: deps
 	python3 cirquad/plots.py doc tt=$(SIGNOFF_OSC)/tt/osc/wave.txt ss_cold=$(SIGNOFF_OSC)/ss_cold/osc/wave.txt \
 		ff_hot=$(SIGNOFF_OSC)/ff_hot/osc/wave.txt --run "signoff run" \
 		--netlist "extracted core, other blocks schematic"
@@ -46,7 +52,7 @@ blocks: layout
 	done; done
 
 # drawn core for signoff/core.toml, and its picture (committed as a generated file)
-layout:
+layout: deps
 	python3 layout/core.py build/gds/core.gds
 	python3 layout/plot.py build/gds/core.gds doc/core_layout.png
 
