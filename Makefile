@@ -1,4 +1,4 @@
-.PHONY: gmid test model sim plots check blocks layout crossings records records-trim records-codes records-spectrum records-aref
+.PHONY: gmid test model sim plots check blocks layout crossings records records-trim records-codes records-spectrum records-aref records-mismatch
 
 # gm/ID tables, committed as generated files
 gmid:
@@ -86,3 +86,27 @@ records-codes records-spectrum records-aref: records-%: layout model
 	signoff sim signoff/cirquad.toml $(RECORD_BENCH_$*) --corner tt,ss_cold,ff_hot -j $(RECORD_CORNER_JOBS) --out build/records/$* \
 		> build/records/$*.log 2>&1 || echo "records-$*: a corner failed, see the record"
 	python3 cirquad/records.py $* build/records/$* "make records-$*"
+
+# mismatch record on transistors, outside CI: the osc bench over MISMATCH_SEEDS seeds at each corner's
+# worst point for amplitude and drift, one signoff sim a corner so that a corner can be made again alone
+# (MISMATCH_CORNERS=ff_hot); its block in doc/datasheet.rst and doc/mismatch_record.png are generated files
+MISMATCH_SEEDS = 30
+MISMATCH_SEED = 1001
+MISMATCH_CORNERS = tt ss_cold ff_hot
+MISMATCH_POINT_tt = --at temp=27 --at vdd=1.2
+MISMATCH_POINT_ss_cold = --at temp=0 --at vdd=1.32
+MISMATCH_POINT_ff_hot = --at temp=70 --at vdd=1.08
+MISMATCH_OUT = build/records/mismatch
+# Each signoff sim also makes one run without mismatch at the point, for the osc rows that have no
+# samples, and exits non-zero because rows such as freq_trimmed are judged away from their own point.
+records-mismatch: layout
+	python3 -m pip install --quiet --disable-pip-version-check matplotlib
+	mkdir -p $(MISMATCH_OUT)
+	$(foreach corner,$(MISMATCH_CORNERS),$(if $(MISMATCH_POINT_$(corner)),,$(error records-mismatch: no worst point for $(corner))))
+	$(foreach corner,$(MISMATCH_CORNERS),\
+		signoff sim signoff/cirquad.toml osc --corner $(corner) $(MISMATCH_POINT_$(corner)) \
+			--samples $(MISMATCH_SEEDS) --seed $(MISMATCH_SEED) -j $(RECORD_JOBS) --out $(MISMATCH_OUT)/$(corner) \
+			> $(MISMATCH_OUT)/$(corner).log 2>&1 || echo "records-mismatch: signoff sim exited non-zero at $(corner), see $(MISMATCH_OUT)/$(corner).log";)
+	python3 cirquad/mismatch.py $(MISMATCH_OUT) \
+		'make records-mismatch MISMATCH_CORNERS="$(MISMATCH_CORNERS)" MISMATCH_SEEDS=$(MISMATCH_SEEDS)' \
+		--seeds $(MISMATCH_SEEDS) --seed $(MISMATCH_SEED)
