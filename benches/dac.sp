@@ -69,6 +69,30 @@ echo ibb_code32_na = $&ibb32_na
 echo ibv_na = $&ibv_na
 echo ibl_na = $&ibl_na
 echo idd_cell_na = $&idd_na
+let pin_drop_mv = (v(vdd) - v(ibias))*1000
+echo pin_drop_mv = $&pin_drop_mv
+
+* HEADROOM AND SUPPLY AT CODE 32
+* The 64 Iu weight sits lowest, the bit weights a switch drop above it.
+let weight_vsd_mv = (v(xdac.vdds) - v(xdac.ia))*1000
+let cascode_vsd_mv = (v(xdac.ia) - v(iba))*1000
+let input_vsd_mv = (v(ibias) - v(xdac.nin))*1000
+echo weight_vsd_mv = $&weight_vsd_mv
+echo cascode_vsd_mv = $&cascode_vsd_mv
+echo input_vsd_mv = $&input_vsd_mv
+alter vdd dc=1.08
+op
+let iba_low_na = i(va)*1e9
+set iba_low = "$&iba_low_na"
+let pin_low_na = i(vibias)*1e9
+set pin_low = "$&pin_low_na"
+alter vdd dc=1.32
+op
+let iba_pct_per_v = (i(va)*1e9/$iba_low - 1)*100/0.24
+let pin_pct_per_v = (i(vibias)*1e9/$pin_low - 1)*100/0.24
+echo iba_pct_per_v = $&iba_pct_per_v
+echo ibias_pin_pct_per_v = $&pin_pct_per_v
+alter vdd dc=$high
 
 * END POINTS
 alter vt5 dc=0

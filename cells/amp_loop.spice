@@ -14,7 +14,7 @@ XMPD pl pl vdd vdd sg13_lv_pmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 * PREAMPLIFIER
 XRF vo1 vm vss rhigh w=1u l=7350u b=0 $ 10 Mohm, mean of vo1 with CF
 XCF vm vss cap_cmim w=36u l=36u $ 2 pF
-XPRE vdd vss vo1 vm o om pl en hold holdb preamp
+XPRE vdd vss vo1 vm o om pl en hold holdb png ppg preamp
 
 * DETECTOR
 * The second follower reads the preamplifier's own mean, so the preamplifier's offset
@@ -33,9 +33,14 @@ XMSH2 h2 hold sh2 vss sg13_lv_nmos w=1u l=0.5u ad=0.29p as=0.29p pd=2.58u ps=2.5
 XMSC2 sh2 ibl vss vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 
 * REFERENCE STRING
-XRT aref rhi vss rhigh w=1u l=2067u b=0 $ taps near half of aref
-XRM rhi rlo vss rhigh w=1u l=270u b=0 $ tap difference near the reading at 30 mV, from the detector bench
-XRB rlo vss vss rhigh w=1u l=2067u b=0
+* The reading falls with UT at a given amplitude, so a copy of the preamplifier's reference
+* current, nUT ln 8 over an rhigh, runs back through RM and takes a PTAT part off the tap
+* difference. Its share is about 25 mV of the 62 mV that aref puts across RM at 27 C.
+XRT aref rhi vss rhigh w=1u l=2416u b=0 $ taps near half of aref
+XRM rhi rlo vss rhigh w=1u l=580u b=0 $ tap difference near the reading at 30 mV, from the detector bench
+XRB rlo vss vss rhigh w=1u l=2416u b=0
+XPTS rlo ppg vdd vdd sg13_lv_pmos w=4u l=8u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ copy of the preamplifier's PB into rlo
+XPTN rhi png vss vss sg13_lv_nmos w=4u l=8u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ copy of its MA out of rhi, so RM alone carries it
 
 * PI INTEGRATOR
 * Inputs crossed, so int rises with the amplitude as the NMOS steering pair needs.

@@ -35,8 +35,10 @@ XMC3 dc2 dc2 vdd vdd sg13_lv_pmos w=16u l=8u ad=4.64p as=4.64p pd=32.6u ps=32.6u
 XMC4 w dc2 vdd vdd sg13_lv_pmos w=16u l=8u ad=4.64p as=4.64p pd=32.6u ps=32.6u
 
 * REFERENCE BIAS
-XMV1 ibv ibv vss vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ 100 nA in
-XMV2 pv ibv vss vss sg13_lv_nmos w=1u l=4u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ 50 nA to the PMOS side
+XMV1 vb1 vb1 vss vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ 100 nA in
+XMV1C ibv ibv vb1 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ cascode diode, sets MV2C's gate
+XMV2 cv vb1 vss vss sg13_lv_nmos w=1.4u l=4u ad=0.406p as=0.406p pd=3.38u ps=3.38u $ 60 nA to the PMOS side, keeps vcmq at its level
+XMV2C pv ibv cv vss sg13_lv_nmos w=1.4u l=4u ad=0.406p as=0.406p pd=3.38u ps=3.38u $ cascode: vcmq no longer follows vdd through MV2's DIBL
 XMV3 pv pv vdd vdd sg13_lv_pmos w=6u l=12u ad=1.74p as=1.74p pd=12.6u ps=12.6u
 XMV4 qhi pv vdd vdd sg13_lv_pmos w=6u l=12u ad=1.74p as=1.74p pd=12.6u ps=12.6u $ 50 nA down the stack
 XMV5 fd pv vdd vdd sg13_lv_pmos w=6u l=12u ad=1.74p as=1.74p pd=12.6u ps=12.6u $ 50 nA follower current, long L as its Vds differs from MV4
@@ -50,7 +52,7 @@ XCQ vcmq vss cap_cmim w=20u l=20u $ quiet reference filter
 * VCM FOLLOWER
 XMF1 fd qhi vcm vss sg13_lv_nmos w=4u l=16u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ matched to MQ1 at the same current, long L against DIBL
 XMF2 vcm fd vdd vdd sg13_lv_pmos w=20u l=1u ad=5.8p as=5.8p pd=40.6u ps=40.6u $ wide shunt, low Vsg keeps fd above vcm
-XMF3 vcm ibv vss vss sg13_lv_nmos w=4u l=4u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ 200 nA sink
+XMF3 vcm vb1 vss vss sg13_lv_nmos w=4u l=4u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ 200 nA sink
 XCF fd cz cap_cmim w=16u l=16u $ dominant pole of the follower loop, 0.39 pF
 XRZ cz vdd vss rhigh w=1u l=147u b=0 $ 200 kohm, zero near 2 MHz lifts the margin above 60 deg
 .ends fcs_bc

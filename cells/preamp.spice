@@ -1,4 +1,4 @@
-.subckt preamp vdd vss in ref out mean pl en hold holdb
+.subckt preamp vdd vss in ref out mean pl en hold holdb ng pg
 * ENABLE
 XMIEN enb en vss vss sg13_lv_nmos w=0.5u l=0.5u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ static inverter
 XMIEP enb en vdd vdd sg13_lv_pmos w=0.5u l=0.5u ad=0.145p as=0.145p pd=1.58u ps=1.58u
@@ -8,8 +8,12 @@ XMOFP pg en vdd vdd sg13_lv_pmos w=0.5u l=0.5u ad=0.145p as=0.145p pd=1.58u ps=1
 * TAIL REFERENCE
 * The tail is 8 nUT ln K / RB with K = 8, so the gain 2 ln K (RL || RM) / RB is a resistor ratio.
 XMA ng ng vss vss sg13_lv_nmos w=4u l=8u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ 23 to 60 nA, weak inversion
-XMB pg ng sb vss sg13_lv_nmos w=32u l=8u ng=8 ad=9.28p as=9.28p pd=64.58u ps=64.58u $ K = 8, fingers of MA's width
-XRB sb vss vss rhigh w=1u l=1455u b=0 $ 2.06 Mohm
+XMB mbc ng sb vss sg13_lv_nmos w=32u l=8u ng=8 ad=9.28p as=9.28p pd=64.58u ps=64.58u $ K = 8, fingers of MA's width
+XMBC pg ncas mbc vss sg13_lv_nmos w=8u l=2u ng=2 ad=1.16p as=2.32p pd=8.58u ps=16.58u $ cascode: MB's DIBL made the gain rise 16 %/V
+XPNC ncas pl vdd vdd sg13_lv_pmos w=1u l=4u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ 25 nA from the bias line, so the cascode is up as soon as the bias is
+XNC1 ncas ncas nc vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ two Vgs for the cascode gate
+XNC2 nc nc vss vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XRB sb vss vss rhigh w=1u l=1317u b=0 $ 1.79 Mohm, the tail as before the cascode took MB's DIBL out
 XPA ng pg vdd vdd sg13_lv_pmos w=4u l=8u ad=1.16p as=1.16p pd=8.58u ps=8.58u
 XPB pg pg vdd vdd sg13_lv_pmos w=4u l=8u ad=1.16p as=1.16p pd=8.58u ps=8.58u
 
