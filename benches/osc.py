@@ -219,6 +219,7 @@ def main():
         "phase_deg": measure.phase(t, vo1, wave["v(vo2)"], *SETTLED, f),
         "iphase_deg": measure.phase(t, wave["i(vio1)"], wave["i(vio2)"], *SETTLED, f),
         "t90_ms": measure.t90(t_env, env_vo1, T_ENABLE, settled, T_STEP) * 1e3,
+        "dip_ratio": measure.dip_ratio(t_env, env_vo1, settled, T_STEP),
         "ripple_pct": measure.ripple(t_env, env_vo1, *SETTLED),
         "overshoot_pct": measure.overshoot(t_env, env_vo1, T_STEP, SETTLED, FINAL),
         "idd_ua": -measure.average(t, wave["i(vdd)"], *SETTLED) * 1e6,

@@ -350,6 +350,33 @@ def t90(t_env, env, t_enable, settled, before):
     return float(rises[-1] - t_enable)
 
 
+def dip_ratio(t_env, env, settled, before):
+    """Lowest envelope after its first upward crossing of 90 % of settled and up
+    to time before, as a fraction of settled. An envelope that is above 90 % from
+    its first whole cycle counts from that cycle."""
+    t_env, env = _signal(t_env, env)
+    if not (math.isfinite(settled) and settled > 0):
+        raise MeasurementError(f"settled amplitude {settled} is not a positive number")
+    slack = EDGE_SLACK * (t_env[-1] - t_env[0])
+    if not t_env[0] - slack <= before <= t_env[-1] + slack:
+        raise MeasurementError(
+            f"time {before:g} s lies outside the envelope {t_env[0]:g}..{t_env[-1]:g} s")
+    threshold = 0.9 * settled
+    inside = t_env <= before + slack
+    head_t, head_env = t_env[inside], env[inside]
+    if head_env[0] >= threshold:
+        first = head_t[0]
+    else:
+        rises = crossings(head_t, head_env, threshold)
+        if rises.size == 0:
+            raise MeasurementError(f"envelope never rises through {threshold:g} V before {before:g} s")
+        first = rises[0]
+    after = head_env[head_t >= first]
+    if after.size == 0:
+        raise MeasurementError(f"no envelope point between {first:g} s and {before:g} s")
+    return float(after.min() / settled)
+
+
 def ripple(t_env, env, start, stop):
     """Envelope ripple in percent, 100*(max-min)/mean inside the window."""
     t_env, env = _signal(t_env, env)

@@ -9,6 +9,7 @@ from cirquad.measure import (
     amplitude,
     average,
     crossings,
+    dip_ratio,
     envelope,
     figure,
     frequency,
@@ -293,6 +294,79 @@ def test_t90_above_from_first_cycle():
     t_env = np.array([12, 22, 32, 42, 52]) * 1e-6
     env = np.array([4.0, 1.6, 1.2, 1.05, 1.0])
     assert t90(t_env, env, 10e-6, 1.0, 52e-6) == pytest.approx(2e-6, rel=1e-9)
+
+
+def test_dip_ratio_after_first_crossing():
+    # Rises through 0.9 V, dips to 0.4 V, settles at 1 V; the zeros before the rise do not count
+    t_env = np.arange(9) * 20e-6
+    env = np.array([0.0, 0.3, 0.95, 1.1, 0.7, 0.4, 0.8, 1.0, 1.0])
+    assert dip_ratio(t_env, env, 1.0, t_env[-1]) == pytest.approx(0.4, rel=1e-9)
+    assert dip_ratio(t_env, 2 * env, 2.0, t_env[-1]) == pytest.approx(0.4, rel=1e-9)
+
+
+def test_dip_ratio_counts_from_first_crossing_not_last():
+    t_env = np.arange(7) * 20e-6
+    env = np.array([0.0, 0.5, 0.95, 0.3, 0.95, 1.0, 1.0])
+    assert dip_ratio(t_env, env, 1.0, t_env[-1]) == pytest.approx(0.3, rel=1e-9)
+
+
+def test_dip_ratio_above_from_first_cycle():
+    # Kicked above 90 % at the enable, then falling through it
+    t_env = np.array([12, 32, 52, 72, 92]) * 1e-6
+    env = np.array([1.6, 1.2, 0.7, 0.9, 1.0])
+    assert dip_ratio(t_env, env, 1.0, 92e-6) == pytest.approx(0.7, rel=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_dip_ratio_deeper_dip_in_either_order(order):
+    dips = [0.55, 0.35][::order]
+    t_env = np.arange(8) * 20e-6
+    env = np.array([0.2, 0.95, dips[0], 1.0, dips[1], 1.0, 1.0, 1.0])
+    assert dip_ratio(t_env, env, 1.0, t_env[-1]) == pytest.approx(0.35, rel=1e-9)
+
+
+def test_dip_ratio_stops_at_before():
+    # The fall after the amplitude step at 120 us is not part of the start-up
+    t_env = np.arange(9) * 20e-6
+    env = np.array([0.0, 0.95, 0.8, 1.0, 1.0, 1.0, 1.0, 0.5, 0.6])
+    assert dip_ratio(t_env, env, 1.0, 120e-6) == pytest.approx(0.8, rel=1e-9)
+
+
+def test_dip_ratio_of_measured_envelope():
+    # Growth past 1 V, a slow dip to about 0.25 V near 400 us, settling at 1 V, read through
+    # envelope(); each cycle's half swing averages the dip's curvature, hence 2 %
+    t = uneven_time(1000e-6, 0.05e-6)
+    growth = 1.2 * (1 - np.exp(-t / 30e-6))
+    dip = 0.75 * np.exp(-(((t - 400e-6) / 200e-6) ** 2))
+    a = growth - dip - 0.2 * (1 - np.exp(-t / 100e-6))
+    t_env, env = envelope(t, 0.6 + a * np.sin(OMEGA * t), 0.6, 0.0, 1000e-6)
+    expected = a[t > 150e-6].min() / a[-1]
+    assert dip_ratio(t_env, env, a[-1], t_env[-1]) == pytest.approx(expected, rel=0.02)
+
+
+def test_dip_ratio_never_reaches_90_percent():
+    t_env = np.arange(5) * 20e-6
+    env = np.array([0.0, 0.3, 0.6, 0.85, 0.88])
+    with pytest.raises(MeasurementError, match="never rises"):
+        dip_ratio(t_env, env, 1.0, t_env[-1])
+
+
+@pytest.mark.parametrize("settled", [0.0, -1.0, float("nan")])
+def test_dip_ratio_bad_settled(settled):
+    t_env = np.arange(5) * 20e-6
+    with pytest.raises(MeasurementError, match="settled"):
+        dip_ratio(t_env, np.ones(5), settled, t_env[-1])
+
+
+def test_dip_ratio_garbled_envelope():
+    t_env = np.arange(5) * 20e-6
+    env = np.array([0.0, 0.95, np.nan, 1.0, 1.0])
+    with pytest.raises(MeasurementError, match="NaN"):
+        dip_ratio(t_env, env, 1.0, t_env[-1])
+    with pytest.raises(MeasurementError, match="points"):
+        dip_ratio(t_env, env[:4], 1.0, t_env[-1])
+    with pytest.raises(MeasurementError, match="outside"):
+        dip_ratio(t_env, np.ones(5), 1.0, 1e-3)
 
 
 def test_ripple_sinusoidal_modulation():
