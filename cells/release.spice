@@ -3,6 +3,7 @@
 * en comes in through 1 Mohm and 100 fF, which keeps the Schmitt stage's switching off
 * the shared en net, where it stalled the simulator. The 100 ns delay is of no account.
 XREN en enf vss rhigh w=1u l=706u b=0
+XCEN enf vss cap_cmim w=8.1u l=8.1u $ 100 fF
 XMIEN enb enf vss vss sg13_lv_nmos w=0.5u l=0.5u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ static inverters
 XMIEP enb enf vdd vdd sg13_lv_pmos w=0.5u l=0.5u ad=0.145p as=0.145p pd=1.58u ps=1.58u
 XMIBN enbuf enb vss vss sg13_lv_nmos w=0.5u l=0.5u ad=0.145p as=0.145p pd=1.58u ps=1.58u
@@ -24,6 +25,8 @@ XMN2 hs di n1 vss sg13_lv_nmos w=0.5u l=2u ad=0.145p as=0.145p pd=1.58u ps=1.58u
 XMN1 n1 di vss vss sg13_lv_nmos w=0.5u l=2u ad=0.145p as=0.145p pd=1.58u ps=1.58u
 XMNF vdd hs n1 vss sg13_lv_nmos w=0.5u l=8u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ raises the upper threshold
 XMPF vss hs p1 vdd sg13_lv_pmos w=0.5u l=8u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ lowers the lower threshold
+XCN1 n1 vss cap_cmim w=11.5u l=11.5u $ 200 fF, slows the stack nodes
+XCP1 p1 vss cap_cmim w=11.5u l=11.5u
 * About 5 pF of gate on hs slows the regeneration to some microseconds. With 1 pF the
 * simulator met a NaN in about 2 % of oscillator runs at this edge (failure notes,
 * 'Simulator stall at the release').
@@ -39,15 +42,6 @@ XMO2N holdo holdbo vss vss sg13_lv_nmos w=0.5u l=2u ad=0.145p as=0.145p pd=1.58u
 XMO2P holdo holdbo vdd vdd sg13_lv_pmos w=0.5u l=2u ad=0.145p as=0.145p pd=1.58u ps=1.58u
 XRBO holdbo holdb vss rhigh w=1u l=3530u b=0 $ 5 Mohm
 XRHO holdo hold vss rhigh w=1u l=3530u b=0
-
-* WIRE LOAD
-CWS hs vss 20f
-CWN n1 vss 200f
-CWP p1 vss 200f
-CWH hold vss 200f
-CWB holdb vss 200f
-CWI di vss 50f
-CWE enb vss 100f
-CWF enbuf vss 100f
-CWR enf vss 100f
+XCHB holdb vss cap_cmim w=11.5u l=11.5u $ 200 fF
+XCH hold vss cap_cmim w=11.5u l=11.5u
 .ends release
