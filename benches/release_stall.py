@@ -44,8 +44,11 @@ def point_netlist(point, out):
     return path
 
 
+STALL = re.compile(r"(?i)timestep too small; time = (\S+),")
+
+
 def one_run(env, header, index):
-    """'finished', 'stalled' or the reason that the run says nothing."""
+    """'finished', the time at which the run stalled, or the reason that it says nothing."""
     t_edge = osc.T_ENABLE + index * EDGE_STEP
     enable = [(0.0, 0.0), (t_edge, 0.0), (t_edge + 10e-9, 1.0)]
     name = f"edge{index:03d}"
@@ -55,7 +58,8 @@ def one_run(env, header, index):
     except osc.BenchError as error:
         log = Path(env["SIGNOFF_DIR"]) / name / "run.log"
         text = log.read_text(errors="replace") if log.is_file() else ""
-        return "stalled" if "timestep too small" in text.lower() else str(error)
+        stall = STALL.search(text)
+        return float(stall.group(1)) if stall else str(error)
     falls = measure.crossings(wave["time"], wave[HOLD], 0.5 * VDD, rising=False)
     if not np.any(falls > t_edge):
         return f"{name}: hold never falls, so the release was not reached"
@@ -87,13 +91,14 @@ def main():
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         results = list(pool.map(lambda index: one_run(env, header, index), range(args.runs)))
 
-    stalled = [index for index, result in enumerate(results) if result == "stalled"]
-    failed = [result for result in results if result not in ("finished", "stalled")]
-    print(f"header = {header_path.read_text().splitlines()[0].lstrip('* ')}, run at {TEMP:g} C, {VDD:g} V")
+    stalled = [(index, result) for index, result in enumerate(results) if isinstance(result, float)]
+    failed = [result for result in results if isinstance(result, str) and result != "finished"]
+    corner = header_path.read_text().split()[1]
+    print(f"{corner} at {TEMP:g} C and {VDD:g} V, code {CODE}")
     print(f"runs = {args.runs}")
     print(f"stalled = {len(stalled)}")
-    for index in stalled:
-        print(f"stalled at edge {(osc.T_ENABLE + index * EDGE_STEP) * 1e6:.3f} us")
+    for index, time in stalled:
+        print(f"enable edge at {(osc.T_ENABLE + index * EDGE_STEP) * 1e6:.3f} us: stalled at {time * 1e6:.2f} us")
     for reason in failed:
         print(f"failed: {reason}", file=sys.stderr)
     return 1 if failed else 0
