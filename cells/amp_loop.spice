@@ -60,6 +60,9 @@ XNVR4 nv3 ibl vss vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 XPVH pvh pvh vdd vdd sg13_lv_pmos w=200u l=2u ng=10 ad=58p as=58p pd=402u ps=402u $ ten of XPVR
 XRST pvh vst vss rhigh w=1u l=1130u b=0 $ 1.6 Mohm, vr less 0.3 V at 250 nA
 XNSG vst hold nsg vss sg13_lv_nmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ on during the hold only
+* With en low the start level has no current and only leakage set it, differently in every run
+* at ss_cold. It is parked at vdd, where leakage left it at tt.
+XPST vst en vdd vdd sg13_lv_pmos w=0.5u l=1u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ L=1u keeps its leakage off vst when enabled
 XNSH1 nsg ibl vss vss sg13_lv_nmos w=4u l=4u ng=2 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ 200 nA
 XNSH2 nsg ibl nsh vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ and 50 nA, two in series
 XNSH3 nsh ibl vss vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
