@@ -36,9 +36,9 @@ XMSC2 sh2 ibl vss vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 * The reading falls with UT at a given amplitude, so a copy of the preamplifier's reference
 * current, nUT ln 8 over an rhigh, runs back through RM and takes a PTAT part off the tap
 * difference. Its share is about 25 mV of the 62 mV that aref puts across RM at 27 C.
-XRT aref rhi vss rhigh w=1u l=2416u b=0 $ taps near half of aref
+XRT aref rhi vss rhigh w=1u l=2548u b=0 $ taps near half of aref
 XRM rhi rlo vss rhigh w=1u l=580u b=0 $ tap difference near the reading at 30 mV, from the detector bench
-XRB rlo vss vss rhigh w=1u l=2416u b=0
+XRB rlo vss vss rhigh w=1u l=2548u b=0
 XPTS rlo ppg vdd vdd sg13_lv_pmos w=4u l=8u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ copy of the preamplifier's PB into rlo
 XPTN rhi png vss vss sg13_lv_nmos w=4u l=8u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ copy of its MA out of rhi, so RM alone carries it
 
