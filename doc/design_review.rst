@@ -5,7 +5,8 @@ The plan was reviewed before design by working concrete cases through it
 (headroom, range, stability and start-up at the worst corner, budgets). The
 table keeps each finding, its fix and the test or run that covers it in this
 project. A second reading of the plan added the cases R1 to R3; the review of
-the first cut added R4 to R7 and SR1 to SR5. "Covered" names a bench or test
+the first cut added R4 to R7 and SR1 to SR5; the review of the landed design
+added T1 to T6 and N1 to N5. "Covered" names a bench or test
 that exists and runs; where that run still misses a figure, signoff/pending
 says so. Figures of the osc, restart, clamp, ota, vcm and preamp_ref benches
 come from ``signoff run signoff/cirquad.toml`` of 2026-12-25, on the
@@ -216,3 +217,107 @@ signoff/core.toml`` (extracted).
        2 x 2 common centroid with a dummy ring; the schematic repeats the
        instances.
      - ``signoff run signoff/core.toml``: DRC zero errors, LVS match
+   * - T1
+     - ff, 70 C, 1.08 V: drift -5.5 % with no mismatch and -6.0 to -6.2 % on
+       three further seeds; the frequency moved 15 to 20 %/V and the
+       amplitude rose from 27.3 to 35.7 mV over the points; amplitude sigma
+       9 % at ff_hot.
+     - blocks drift and amplitude with mismatch
+     - The supply bench named the causes (failure notes, 'Frequency followed
+       the supply at 18 %/V'): the ibias pin is held a fixed drop below vdd,
+       the DAC outputs, MV2 and the preamplifier reference are cascoded, the
+       DAC line is degenerated for the frequency's temperature slope, and a
+       PTAT part in the tap difference centres the amplitude. Drift -2.69 to
+       +1.23 % and amplitude 28.5 to 32.1 mV over every corner's four points;
+       supply sensitivity 5.9 to 9.6 %/V against the 5 %/V target, listed in
+       signoff/pending.
+     - ``make supply``; osc ``drift_pct`` and ``amp_mv`` at every point;
+       ``make records-mismatch`` (30 seeds at each corner's worst point, in
+       the datasheet)
+   * - T2
+     - The release's 200 fF loads on n1, p1, hold and holdb, and 20 to 100 fF
+       more, were design elements labelled as wire loads.
+     - margin risk on every run, once drawn
+     - Each is a cap_cmim with its reason (100 fF on enf, 200 fF on n1, p1,
+       hold and holdb) or went (hs, di, enb, enbuf).
+     - ``benches/release_stall.py``: 0 of 192 runs stall with the enable edge
+       moved in 7 ns steps (the old 1 pF load on hs: 7 of 144)
+   * - T3
+     - pi_ota's CI was one 81 x 81 um cap_cmim, above the kit's 5625 um2 a
+       MIM device.
+     - blocks DRC, once drawn
+     - CI is now three 57.26 x 57.26 um devices (15 pF, after the OTA change
+       in 'Slow return after the release at ss_cold'), the schematic
+       repeating the instances; CP is one 25.5 x 25.5 um device.
+     - DRC of the drawn block, when the loop is drawn (pi_ota is not drawn
+       yet; listed in signoff/pending)
+   * - T4
+     - In a fresh Python environment ``make test`` stopped at "No module named
+       pytest" and ``make sim`` at "No module named gdstk".
+     - blocks a new user
+     - requirements.txt pins every package that the project imports;
+       ``make deps`` installs it and test, layout, gmid, plots and sim depend
+       on it; .ci/run calls it.
+     - ``make test`` and ``make sim`` from a clone in a fresh venv with an
+       empty HOME (README, 'Using the project')
+   * - T5
+     - The model's block runs took 92 to 97 s a corner, 1.6 times one
+       transistor oscillator run.
+     - margin risk on the records
+     - BLOCK_RUNS_FIX
+     - model bench ``cpu_blocks_s`` and ``cpu_blocks_ratio`` beside the
+       model's and the transistors' run
+   * - T6
+     - At tt the envelope grew to about 100 mV in the hold, dipped to about
+       10 mV after the release and came back by 0.60 ms.
+     - margin risk on startup
+     - Cause found: with en low the start level floats, at the enable edge it
+       drags the OTA's Miller node below vss through CI, so int sits at vdd
+       and IBC at its upper limit for the whole hold; the release kicks int
+       to 0.85 V, still above the oscillation condition (failure notes, 'OTA's
+       hold never reached its start state'). Three attempts, none adopted;
+       the start level is now parked at vdd with en low. Left to the loop
+       whose time constants follow f0.
+     - osc ``dip_ratio`` (0.30, 1.00 and 0.10 at tt, ss_cold and ff_hot),
+       listed in signoff/pending
+   * - N1
+     - At 10 kHz on ff_hot FCS-C's diode device and FCS-A's output device
+       would leave saturation if the currents of fixed devices were scaled.
+     - blocks the range rows at ff_hot
+     - Not built here: the FCS stages become parallel units that the octave
+       bits enable, in the 10 to 100 kHz range of the plan.
+     - covered by the range's headroom bench and range rows when they are
+       built; listed in signoff/pending
+   * - N2
+     - A lock clocked by a 32.768 kHz reference aliases I, and one clocked by
+       I stops with vo1 parked.
+     - blocks the logic's bench and reset test
+     - Not built here: the frequency lock of the plan runs on the chip's
+       system clock with a two-flop synchroniser.
+     - covered by the lock's reset test and bench when they are built;
+       listed in signoff/pending
+   * - N3
+     - A plain successive approximation leaves up to a whole step plus one
+       count.
+     - blocks the trimmed frequency when the lock trims
+     - Not built here: the lock's seventh measurement at the found code plus
+       one.
+     - covered by the lock's bench when it is built; listed in
+       signoff/pending
+   * - N4
+     - A DAC cascode with each weight at 0.1 V of Vds gives back 1.35 % of
+       drift at 70 C.
+     - margin risk on drift
+     - The cascode gate is two PMOS diodes below vdd, so the weights sit at
+       one Vsg: 339 to 474 mV at code 32, the cascodes 350 to 847 mV.
+     - ``dac`` bench ``weight_vsd_mv`` and ``cascode_vsd_mv`` at every
+       corner; the drift row
+   * - N5
+     - The range's samples and the passives kept in the loop did not fit the
+       CPU and area budgets.
+     - margin risk on the CI aim
+     - CI keeps one nominal point per frequency and corner when the range is
+       built; samples and the lock's sequence become make targets.
+     - CI wall time and CPU in the README; the area of each drawn block, when
+       drawn
+

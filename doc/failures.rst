@@ -411,3 +411,222 @@ samples. signoff counts a run that gives no value as an error, not as a miss,
 so the faults check did not see model_trim go from pass to fail. The patch now
 crosses t0 and t4, which leaves code 32 alone: every trim ends on a code, and
 the final code is 15 units off wherever t0 and t4 differ.
+
+Frequency followed the supply at 18 %/V
+---------------------------------------
+The landed design moved the frequency by 15.5 to 20.3 %/V over the corners and
+temperatures, which took the drift to -5.5 % at ff, 70 C, 1.08 V. The supply
+bench (``benches/supply_sweep.py``, code 32, vdd at 1.08, 1.2 and 1.32 V,
+extracted core with the other blocks as schematics) named four causes at tt,
+27 C, before anything was resized:
+
+- the bench's PTAT source has its 100 Mohm to vdd, and the ibias pin sat at a
+  fixed 0.42 V, so the pin current rose 9.2 %/V and every bias line with it;
+- vcmq rose 45 mV/V, because the stack's current came through MV2, an
+  L = 4 um NMOS whose drain followed vdd (the lv NMOS carries 3 % more current
+  for 50 mV more Vds there); the FCS tails, whose Vds follows vcmq, then rose
+  8 %/V (FCS-A) and 4 %/V (FCS-B) faster than IBA;
+- the amplitude fell 30 %/V, because the preamplifier's reference current rose
+  16 %/V through MB's DIBL, and a smaller amplitude compresses the pairs less;
+- the DAC's PMOS weights added 1.1 %/V.
+
+Fixes: the pin is now the source of a common-gate PMOS whose gate sits 0.22 V
+below a matched diode, so it stays about 0.25 V below vdd; MV2 and MB got
+cascodes; IBA and IBB leave the DAC through cascodes two diodes below vdd.
+Three steps were measured at tt, 27 C (``make supply`` and single runs of the
+same bench):
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - frequency
+     - IBA
+     - amplitude
+   * - landed design
+     - 17.8 %/V
+     - 10.3 %/V
+     - -30.7 %/V
+   * - pin held below vdd, MV2 cascoded
+     - 9.0
+     - 1.7
+     - -29.6
+   * - MB cascoded
+     - 8.5
+     - 1.7
+     - -18.6
+   * - DAC outputs cascoded (final, with the later loop changes)
+     - 7.7
+     - 0.8
+     - -22.3
+
+The design target of 5 %/V is not met: the final design gives 5.9 to 9.6 %/V
+over the nine corner and temperature points (``make supply``, 2026-12-25). The
+rest is in the core itself. A run with fcs_bc on its own fixed 1.2 V supply
+(schematic core, tt) cut the frequency's move from 2.14 % to 1.09 % over
+1.08 to 1.32 V, and one with fcs_a on it to 1.69 %. The PMOS copies of FCS-B
+(L = 2 um, kept short for the mirror poles) and FCS-A's output mirror carry
+2 to 3 %/V more current through DIBL, and the DC level of w and vo2 rises 27
+and 50 mV/V, which raises FCS-A's tail Vds. The amplitude's remaining -22 %/V
+adds about 2.5 %/V. The drift target is met all the same (worst -2.69 % at ff,
+70 C, 1.08 V).
+
+Frequency fell 2 % at 70 C with a flat amplitude
+------------------------------------------------
+With the amplitude held flat, the supply sweep at code 32 still gave 48.04,
+47.66 and 46.67 kHz at 0, 27 and 70 C (tt, 1.2 V), although IBA followed the
+PTAT reference to 0.2 %. gm/I of the weak-inversion pairs falls with
+temperature faster than 1/T. The DAC line's NMOS now has 150 kohm of rhigh in
+its source, about 0.2 nUT at its current; the mirror ratio is e^-0.2 of its
+width ratio and rises 0.045 %/K as rhigh falls. XPDAC went from 17 to 13
+fingers for the lost 18 % and to centre the codes (30, 46 and 15 at tt,
+ss_cold and ff_hot). The drift over the four points of each corner then went
+from -3.6..+1.9 % (ff) to -2.7..+1.2 % (``signoff sim`` of the osc bench at
+every point, extracted core).
+
+vcmq stack started on leakage
+-----------------------------
+The first cascode on MV2 had its gate on vcmq. With vcmq at 0 the cascode is
+off, so no current reaches the stack and vcmq stays at 0: a second operating
+point. At ss, 0 C, 1.08 V vcmq left it only on leakage, 0.3 ms after the
+enable edge, and vo1 sat at 0.09 V meanwhile. Fix: a cascode diode on the ibv
+input (MV1C) gives the gate, as the DAC's own input does; vcmq is up 40 us
+after the edge.
+
+Preamplifier cascode on the mean input
+--------------------------------------
+MB's cascode first took its gate from the preamplifier's mean input vm, a
+quiet node near vcmq. vm follows vo1, which is parked at vss with en low, so
+the reference stayed off until vm passed about 0.3 V, and at ss_cold the
+detector bench, whose own vo1 level sat at 0.39 V, read from a starved
+reference. Fix: the gate comes from a stack of two NMOS diodes fed from the
+bias line pl (XPNC, XNC1, XNC2), which is up as soon as the bias is.
+
+Common drop against the pair's headroom
+---------------------------------------
+The cascode on MB took out MB's DIBL and with it 10 % of the preamplifier's
+tail, which raised the output level by about 30 mV and starved the OTA's
+first input pair at ss, 0 C, 1.08 V. A larger common resistor RC (0.8 Mohm)
+fixed that but left the preamplifier's pair 0.18 V of Vds at ss, 70 C, 1.08 V,
+where the negative swings left saturation, the gain collapsed and the
+amplitude went to 41.8 mV. RC went back to 0.5 Mohm and RB from 2.06 to
+1.79 Mohm, which restores the old tail.
+
+Slow return after the release at ss_cold
+----------------------------------------
+With the PTAT part in the tap difference the taps are 40 mV at ss, 0 C, where
+the OTA's reference pair sits at tanh 0.58. After the release int started
+0.5 V below its final level, and the OTA's 17 nA tails moved it at 0.2 to
+0.4 V/ms into CI, so the amplitude came down from 44 mV at 1 ms to 33 mV at
+2 ms. Ripple rose to 3.4 %, and the ``clamp`` bench gave no value at ss_cold,
+because its reference window (1.0 to 1.2 ms) fell inside the settling
+(38.2 mV against 34.1 mV later). Attempts, each an osc and clamp run at
+ss_cold, 0 C, 1.08 V and at tt and ff_hot, 27 C, 1.2 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - change to pi_ota
+     - ss_cold ripple
+     - clamp at ss_cold
+     - overshoot at ff_hot, 27 C
+   * - none
+     - 3.35 %
+     - no value
+     - 0.01 %
+   * - tails and M7 doubled
+     - 0.37 %
+     - met
+     - 29.8 %
+   * - as above, RZ halved, CI 20 pF
+     - 3.74 %
+     - no value
+     - 0.01 %
+   * - as above, RZ halved, CI 10 pF
+     - 0.10 %
+     - met
+     - 26.1 %
+   * - as above, RZ halved, CI 15 pF (adopted)
+     - 0.34 %
+     - met
+     - 7.9 %
+
+Doubling CI with the current keeps the slew, so only a smaller CI helps; the
+adopted one raises the integral gain by a third. The mirror and second-stage
+degeneration resistors were halved with the current, so each still drops
+0.1 V, and the hold replica passes a fifth of M7's new 100 nA. At the
+corners' nominal points overshoot is 4.3, 1.4 and 16.8 % (osc bench,
+extracted core), against 3.0, 1.3 and 13.6 % before.
+
+Runs that read a cell edited during the run
+-------------------------------------------
+The benches include the upper levels (core, amp_loop, cirquad) from cells/ at
+the moment each deck is written, while signoff copies the leaf cells when the
+run starts. Six osc runs at tt failed with 'ngspice failed' after the
+preamplifier's ports were changed while they ran. Experiments now run from a
+copy of the tree.
+
+Detector bench with two operating points at ss_cold
+---------------------------------------------------
+At ss, 0 C, 1.08 V the detector bench's vo1 level, a replica of vcmq from two
+diodes and a 10 nF capacitor, starts each transient at 0.39 V, although an
+``op`` of the same deck gives 0.57 V. Its reading at zero amplitude is then
+-0.8 to -1.3 mV and its lock amplitude 35 to 37 mV, against 31 to 33 mV in the
+osc bench at the same point. An ``op`` before each transient did not change
+it. The bench's figures at ss_cold are not used for design; the osc bench
+gives the amplitude there.
+
+OTA's hold never reached its start state
+----------------------------------------
+Found while looking for the start-up dip of the design review's T6. With en
+low the start level vst has no current and floats near vdd. When en rises it
+falls to about 0.53 V within the hold and, through CI, drags the OTA's Miller
+node b to -0.23 V (tt). b's hold replica sources only 10 nA and brings it back
+at about 1 mV/us, so M6 stays off for the whole hold and int sits at vdd: IBC
+is at its upper limit (783 nA at tt) and the resonator is damped. The 100 mV
+seen during the hold is the enable kick decaying, not growth. At the release b
+snaps to about 0.35 V and pushes rz up 0.42 V through CI, int restarts at
+0.85 V with IBC still above the oscillation condition, and the envelope falls
+to 11.6 mV at 0.37 ms before the integrator walks IBC down. At ss_cold the
+settled IBC is near the upper limit, so there is no dip. Three attempts (osc,
+restart and clamp benches at each corner's nominal point, extracted core):
+
+- vst and b parked at vss with en low: no dip at any corner, but an off
+  switch on b leaks at ff_hot and moved the amplitude from 33.6 to 28.5 mV
+  (27.6 and 32.0 mV with other switch sizes), and the clamp bench gave no
+  value at ss_cold;
+- vst alone parked at vss: dip_ratio 0.996, 0.996 and 1.000, every other
+  figure equal or better, but the clamp bench again gave no value at ss_cold,
+  because the envelope was still coming down from about 80 mV at the release;
+- as the second, with the start level 0.8 instead of 1.6 Mohm below pvh: the
+  clamp bench is met, but the envelope undershoots to 0.79 (tt) and 0.68
+  (ff_hot) of its final value after the restart kick, and restart takes
+  0.485 ms at tt instead of 0.050 ms.
+
+None was adopted. vst is now parked at vdd with en low, which makes the state
+that leakage left at tt deterministic; the dip stays (dip_ratio 0.30, 1.00
+and 0.10 at tt, ss_cold and ff_hot after the OTA change). The loop is rebuilt
+with time constants that follow f0 in the next part of the plan.
+
+Operating point of the enabled macro at ss_cold
+-----------------------------------------------
+The osc run from the enable edge at ss_cold fails its DC operating point
+(gmin and source stepping both fail) and ngspice falls back to a transient
+operating point, so the loop nodes that float with en low start from values
+that move with any netlist edit (b at 0.32, 0.56 and 0.004 V in three
+versions). That explains why the ss_cold start-up moved between versions for
+reasons unrelated to a change. Parking vst removes one such node; b and int
+still float with en low.
+
+Off switch on the OTA's Miller node
+-----------------------------------
+Any off device on b moves the settled amplitude at ff_hot through its
+leakage (33.6 mV with none, 32.0 mV with a 0.5/8 um NMOS, 27.6 mV with
+1/0.5 um). No device may sit on b.
+
+Stall count missed stalls
+-------------------------
+The first version of ``benches/release_stall.py`` matched "timestep too
+small" with its case, but ngspice writes "Timestep", so the 7 stalls of a
+check run with the old 1 pF load on hs were counted as failed runs. The
+match is now case-insensitive; the check gives 7 of 144.
