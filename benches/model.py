@@ -64,6 +64,7 @@ def main():
         "cpu_blocks_s": cpu_blocks,
         "cpu_model_s": behavioural["cpu"],
         "cpu_transistors_s": transistors["cpu"],
+        "cpu_blocks_ratio": cpu_blocks / transistors["cpu"],
         "speed_ratio": transistors["cpu"] / behavioural["cpu"],
     })
     return 0

@@ -6,12 +6,14 @@ from pathlib import Path
 import numpy as np
 
 from cirquad import netlist
-from cirquad.measure import load_figures, load_wrdata
+from cirquad.measure import MeasurementError, load_figures, load_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "model" / "cirquad.osdi"
 F0 = 50e3
 FIT_CODE = 32
+AREF = 0.6
+T_ENABLE = 10e-6
 K_OVER_Q = 8.617333262e-5
 
 # Loop values that the block runs do not reach, from the amp_loop and pi_ota schematics
@@ -62,16 +64,23 @@ def probe_levels(env):
 PROBE = """
 * SUPPLY, ENABLE AND REFERENCES
 Vdd vdd 0 {vdd}
-Ven en_src 0 dc {vdd} pwl(0 0 10u 0 10.01u {vdd})
+Ven en_src 0 dc {vdd} pwl(0 0 {enable} 0 {enable_high} {vdd})
 Ren en_src en 10k
 Cen en 0 1p
-Varef aref_src 0 0.6
+Baref aref_src 0 V=v(norm)*{vref}
 Raref aref_src aref 10k
 Caref aref 0 1p
 Bibias vdd ibsrc I=100n*(temper+273.15)/300.15
 Ribias vdd ibsrc 100Meg
 Cibias vdd ibsrc 1p
 Vsib ibsrc ibias 0
+
+* WALK AND TRIM BITS
+* The walk's place is the step over a 1 V source, and every level it sets is scaled by that
+* source, so that source stepping ramps the supply at one place instead of walking the plan.
+Vstep step 0 dc 0
+Vnorm norm 0 dc 1
+Bplace place 0 V=v(step)/max(v(norm),1e-9)
 {bits}
 
 XDUT vdd 0 en ibias aref t0 t1 t2 t3 t4 t5 vo1 vo2 io1 io2 vcmq iba ibb iba_d ibb_d ibc_l ibc vm h1 h2 int enrel cirquad
@@ -79,11 +88,10 @@ XDUT vdd 0 en ibias aref t0 t1 t2 t3 t4 t5 vo1 vo2 io1 io2 vcmq iba ibb iba_d ib
 * FORCED RESONATOR NODES
 Vd1 vd1 0 dc 0 ac 0
 Vd2 vd2 0 dc 0 ac 0
-Bvo1 vo1f 0 V=v(vcmq)+v(vd1)
+Bvo1 vo1f 0 V=v(vcmq)+v(vd1)+v(norm)*{d1}
 Vsvo1 vo1 vo1f 0
 * With trk at 1, vo2 follows w and FCS-A's input stays still
-Vtrk trk 0 dc 0
-Bvo2 vo2f 0 V=v(vcmq)+v(vd2)+v(trk)*(v(xdut.xcore.w)-v(vcmq))
+Bvo2 vo2f 0 V=v(vcmq)+v(vd2)+v(norm)*{d2}+{trk}*(v(xdut.xcore.w)-v(vcmq))
 Vsvo2 vo2 vo2f 0
 Vio1 io1 0 0.6
 Vio2 io2 0 0.6
@@ -93,23 +101,37 @@ Vsiba iba_d iba 0
 Vsibb ibb_d ibb 0
 Vsibc ibc_l ibc 0
 
-* LOOP NODES, FORCED THROUGH 1 OHM WHEN ALTERED
-Rfvm vm fvm 1e12
-Vfvm fvm 0 dc 0 ac 0
-Rfh1 h1 fh1 1e12
-Vfh1 fh1 0 dc 0
-Rfh2 h2 fh2 1e12
-Vfh2 fh2 0 dc 0
-Rfint int fint 1e12
-Vfint fint 0 dc 0.6
+* LOOP NODES
+* Each is pulled toward its target through a conductance that the walk moves between 1 pS
+* (free) and 1 S (held). A hold node's target is the other hold node, which sits at the same
+* level within the followers' mismatch, so no level has to be known before the sweep. vm is
+* held at vcmq through a filter, which keeps vcmq's own 2 % of vo1 off the preamplifier's
+* reference at f0.
+Bvq vq 0 V=v(vcmq)
+Rvq vq vqf 1e6
+Cvq vqf 0 1
+Bfvm vm fvm I=exp({gvm})*(v(vm)-v(vqf))
+Vfvm fvm 0 0
+Bfh1 h1 fh1 I=exp({gh1})*(v(h1)-v(h2)-v(norm)*{oh1}-{wtap}*(v(xdut.xloop.rhi)-v(xdut.xloop.rlo))
++ -{wgate}*{gain}*(v(vo1)-v(vcmq)))
+Vfh1 fh1 0 0
+Bfh2 h2 fh2 I=exp({gh2})*(v(h2)-v(h1)-v(norm)*{oh2})
+Vfh2 fh2 0 0
+Bfint int fint I=exp({gint})*(v(int)-v(norm)*{vint})
+Vfint fint 0 0
 Rrel enrel en 1
 Rrelo enrel 0 1e12
 
+* START SEQUENCE STOP
+* hold is high with en low, so the stop that ends the run at the release is armed only
+* after the enable edge.
+Barmed armed 0 V=v(xdut.xloop.hold)+(time<{enable}?{vdd_value}:0)
+
 * Every operating point of the enabled macro fails plain Newton and gmin stepping and is
-* found by source stepping, so the gmin attempts are skipped (a third of the run time).
-* Source stepping itself failed on singular nodes for some samples until every node got
-* 1e12 ohm to ground, 1 pA a volt against the nA currents measured here.
-.option method=gear reltol=1e-4 gminsteps=0 itl1=500 rshunt=1e12
+* found by source stepping, so both are skipped after the start sequence. Source stepping
+* itself failed on singular nodes for some samples until every node got 1e12 ohm to ground,
+* 1 pA a volt against the nA currents measured here.
+.option method=gear reltol=1e-4 itl1=100 trtol=15 rshunt=1e12
 .control
 set num_threads=1
 set wr_singlescale
@@ -119,64 +141,241 @@ set wr_vecnames
 .end
 """
 
-BIT_LINE = "Vt{index} t{index} 0 dc 0"
-DAC_CODES = [0, 1, 2, 4, 8, 16, 32]
-BIAS_CODES = [0, 63, FIT_CODE]
-A_COLUMNS = ["i(vsvo1)", "v(xdut.xcore.w)", "v(vo2)", "i(vsvo2)", "i(vio1)", "i(vsibc)", "v(vcmq)", "i(vsiba)"]
-B_COLUMNS = ["i(vsvo2)", "v(xdut.xcore.w)", "v(vo1)", "i(vsvo1)", "v(xdut.xcore.vcm)", "i(vio2)", "i(vsibc)",
-             "v(vcmq)", "i(vsibb)"]
-CODE_COLUMNS = ["i(vsiba)", "i(vsibb)", "v(ibias)", "i(vsib)", "v(vcmq)", "v(xdut.xcore.vcm)", "i(vdd)",
-                "v(xdut.xloop.rhi)", "v(xdut.xloop.rlo)", "v(aref)", "i(vsibc)"]
+# WALK
+# An operating point of the enabled macro costs as much as about a hundred points of a
+# sweep, so the block runs take every DC figure from one sweep of a step source, along which
+# behavioural sources walk the trim bits, the forced resonator nodes and the loop nodes from
+# state to state. Each point starts from the one before.
+
+OFF = math.log(1e-12)                   # forcing conductances, as ln of siemens
+ON = 0.0
+HOLD_STEPS = 6                          # a forcing conductance from OFF to ON
+FIT_STEP = 0.01                         # pair sweeps at the fit code, V
+END_STEP = 0.02                         # and at codes 0 and 63
+PAIR_SPAN = 0.15
+LOOP_STEP = 0.02                        # largest step of vo1 between sweeps, V
+FOLLOWER_STEP = 0.005                   # and of a held hold node
+GATE_STEP = 0.002                       # vo1 with h1 held
+GATE_GAIN = 3.0                         # h2's move over vo1's, see the follower gate
+AREF_RAISED = 1.5                       # aref while the followers are swept, V
+
+# A switch of the DAC passes from off to on within 5 to 30 mV of its bit line, between 0.43
+# and 0.53 V over the corners, and the bias lines jump there. Newton could not follow the
+# 16 and 32 Iu weights across that in steps of 10 mV, so every bit crosses SWITCH_WINDOW in
+# fine steps, only upward and one bit a move.
+SWITCH_WINDOW = (0.38, 0.58)
+SWITCH_STEP = 0.0075
+SMALL_SWITCH_STEP = 0.015               # t0 to t2, whose weights move the lines little
+BIT_STEP = 0.15                         # outside the window
+
+WALK_CODES = [0, FIT_CODE, 33, 35, 39, 47, 63]      # each adds one weight to the one before
+STIMULI = ["t0", "t1", "t2", "t3", "t4", "t5", "d1", "d2", "trk", "gvm", "gh1", "oh1", "wtap", "wgate", "gh2",
+           "oh2", "gint", "vint", "vref"]
 
 
-def _control(vdd):
-    lines = []
-    add = lines.append
+class Walk:
+    """States at integer steps, with straight lines between the states given."""
 
-    # A first operating point of the enabled macro can fail on NaN for some samples (ss,
-    # seed 2), while one taken after a short transient converges.
-    add("tran 1n 2n")
+    def __init__(self, **start):
+        if sorted(start) != sorted(STIMULI):
+            raise ModelError("walk: the start state must give every stimulus")
+        self.states = [(0, dict(start))]
+        self.marks = {}
 
-    # DAC CODES
-    # Code 0, each bit alone, then the fit code, whose bias the later runs keep
-    for code in DAC_CODES:
-        for index in range(6):
-            add(f"alter vt{index} dc={vdd if (code >> index) & 1 else 0:g}")
-        add("op")
-        for number, column in enumerate(CODE_COLUMNS):
-            add(f"let value = {column}")
-            add(f"echo code{code}_{number} = $&value")
-    add(f"let tap = v(xdut.xloop.rhi) - v(xdut.xloop.rlo)")
-    add(f"set tap = \"$&tap\"")
-    add(f"let fit_vcmq = v(vcmq)")
-    add(f"set fit_vcmq = \"$&fit_vcmq\"")
+    @property
+    def last(self):
+        return self.states[-1][0]
 
-    # FCS-A AND FCS-B AT EACH END OF THE CODE, THEN AT THE FIT CODE
-    # The pairs leave weak inversion as the code rises, so their n moves with the bias.
-    for code in BIAS_CODES:
-        for index in range(6):
-            add(f"alter vt{index} dc={vdd if (code >> index) & 1 else 0:g}")
-        suffix = "" if code == FIT_CODE else str(code)
+    @property
+    def state(self):
+        return dict(self.states[-1][1])
 
-        # FCS-A: vo2 swept, vo1 at vcmq
-        # Each sweep goes out from 0 in both directions, because a first operating point
-        # 150 mV off vcmq failed source stepping for some samples.
-        for half, sweep in (("up", "0 0.15 0.01"), ("down", "-0.01 -0.15 -0.01")):
-            add(f"dc vd2 {sweep}")
-            add(f"wrdata sweep_a{suffix}_{half}.txt " + " ".join(A_COLUMNS))
+    def to(self, steps, name=None, **change):
+        """Move to the changed state in steps; a name keeps the points moved through, both ends included."""
+        unknown = sorted(set(change) - set(STIMULI))
+        if unknown:
+            raise ModelError("walk: unknown stimulus " + ", ".join(unknown))
+        if steps < 1:
+            raise ModelError("walk: a move takes one step at least")
+        start = self.last
+        state = self.state
+        state.update(change)
+        self.states.append((start + steps, state))
+        if name:
+            self.mark(name, start)
 
-        # FCS-B AND FCS-C: vo1 swept, vo2 at vcmq
-        for half, sweep in (("up", "0 0.15 0.01"), ("down", "-0.01 -0.15 -0.01")):
-            add(f"dc vd1 {sweep}")
-            add(f"wrdata sweep_b{suffix}_{half}.txt " + " ".join(B_COLUMNS))
+    def move(self, step, name=None, **change):
+        """Move in steps no larger than step."""
+        state = self.state
+        distance = max(abs(value - state[key]) for key, value in change.items())
+        self.to(max(1, math.ceil(distance / step - 1e-9)), name, **change)
+
+    def mark(self, name, start=None):
+        if name in self.marks:
+            raise ModelError(f"walk: {name} marked twice")
+        self.marks[name] = (self.last if start is None else start, self.last)
+
+    def pwl(self, stimulus):
+        points = ", ".join(f"{step}, {state[stimulus]:.9g}" for step, state in self.states)
+        return f"pwl(v(place), {points})"
+
+
+def bit_levels(code, vdd):
+    return {f"t{index}": vdd if (code >> index) & 1 else 0.0 for index in range(6)}
+
+
+def bit_path(vdd, step):
+    """Levels of a bit line on its way up, in steps of step across the switch window."""
+    low, high = SWITCH_WINDOW
+    below = math.ceil(low / BIT_STEP - 1e-9)
+    across = math.ceil((high - low) / step - 1e-9)
+    above = math.ceil((vdd - high) / BIT_STEP - 1e-9)
+    levels = [low * k / below for k in range(1, below + 1)]
+    levels += [low + (high - low) * k / across for k in range(1, across + 1)]
+    levels += [high + (vdd - high) * k / above for k in range(1, above + 1)]
+    return levels
+
+
+def _set_code(walk, code, vdd):
+    state = walk.state
+    new = bit_levels(code, vdd)
+    if any(new[bit] < state[bit] for bit in new):
+        raise ModelError(f"walk: code {code} would lower a bit")
+    for index, bit in enumerate(new):
+        if new[bit] > state[bit]:
+            for level in bit_path(vdd, SWITCH_STEP if index >= 3 else SMALL_SWITCH_STEP):
+                walk.to(1, **{bit: level})
+
+
+def _pair_sweeps(walk, suffix, step):
+    """FCS-A with vo2 swept and vo1 at vcmq, then FCS-B and FCS-C with vo1 swept."""
+    count = round(2 * PAIR_SPAN / step)
+    for side, drive in (("a", "d2"), ("b", "d1")):
+        walk.to(3, **{drive: -PAIR_SPAN})
+        walk.to(count, f"{side}{suffix}", **{drive: PAIR_SPAN})
+        walk.to(3, **{drive: 0.0})
+
+
+def walk_plan(vdd):
+    walk = Walk(**bit_levels(0, vdd), d1=0.0, d2=0.0, trk=0.0, gvm=OFF, gh1=OFF, oh1=0.0, wtap=0.0, wgate=0.0,
+                gh2=OFF, oh2=0.0, gint=OFF, vint=0.6, vref=AREF)
+
+    # CODE 0 AND THE FIT CODE
+    # The operating point at the start settles a few 1e-4 away from where the walk's own
+    # steps settle, so the first figures are read from the third point. The pairs are swept
+    # at each end of the code and at the fit code, because they leave weak inversion as the
+    # code rises.
+    walk.to(2)
+    walk.mark("code0")
+    _pair_sweeps(walk, "0", END_STEP)
+    _set_code(walk, FIT_CODE, vdd)
+    walk.mark(f"code{FIT_CODE}")
+    _pair_sweeps(walk, "", FIT_STEP)
 
     # R1: FCS-A's input held
-    add("alter vtrk dc=1")
-    add("dc vd1 -0.06 0.06 0.01")
-    add("wrdata sweep_r1.txt i(vsvo1) v(vo1) v(xdut.xcore.vcm)")
-    add("alter vtrk dc=0")
+    walk.to(1, trk=1.0)
+    walk.to(2, d1=-0.06)
+    walk.to(6, "r1", d1=0.06)
+    walk.to(2, d1=0.0)
+    walk.to(1, trk=0.0)
+    walk.mark("fit")
+
+    # PREAMPLIFIER: vm held, vo1 swept
+    walk.to(HOLD_STEPS, gvm=ON)
+    walk.move(LOOP_STEP, d1=-0.1)
+    walk.to(10, "pre", d1=0.1)
+    walk.move(LOOP_STEP, d1=0.0)
+    walk.mark("held")
+
+    # FOLLOWERS: each hold node swept about the other, int held
+    # aref, which feeds only the tap string, is raised meanwhile so that h1 - h2 stays
+    # below the tap difference between the sweeps. Where the two meet, the OTA's first stage
+    # turns over within a few mV, which a coarse step leaves Newton unable to follow.
+    walk.to(2 * HOLD_STEPS, gint=ON)
+    walk.move(0.1, vref=AREF_RAISED)
+    walk.to(HOLD_STEPS, gh2=ON)
+    walk.move(FOLLOWER_STEP, oh2=-0.12)
+    walk.to(44, "h2", oh2=0.1)
+    walk.to(2 * HOLD_STEPS, gh2=OFF)
+    walk.to(HOLD_STEPS, gh1=ON)
+    walk.move(FOLLOWER_STEP, oh1=-0.03)
+
+    # FOLLOWER GATE: h1 held 30 mV below its level, vo1 swept
+    # h2 follows the preamplifier's output through its own follower, so h1's target adds
+    # back GATE_GAIN times vo1's move. The few mV that h1 still moves are taken out in the fit.
+    walk.to(1, wgate=1.0)
+    walk.move(GATE_STEP, d1=-0.03)
+    walk.to(30, "gate", d1=0.03)
+
+    # With o low the h1 follower is off, and h1 let go there would drop onto it in one
+    # step, so it is first brought down to h2, near where it rests.
+    walk.to(12, wgate=0.0, oh1=0.0)
+    walk.to(HOLD_STEPS, gh1=OFF)
+    walk.move(LOOP_STEP, d1=0.0)
+    walk.to(HOLD_STEPS, gh1=ON)
+    walk.move(FOLLOWER_STEP, oh1=-0.12)
+    walk.to(44, "h1", oh1=0.1)
+
+    # OTA BALANCE: h1 swept down about h2 plus the tap difference
+    # h1 comes from above, so that it meets the balance only in the sweep's fine steps, and
+    # is let go below it, where later steps leave the first stage alone.
+    walk.move(0.1, vref=AREF)
+    walk.to(12, wtap=1.0, oh1=0.01)
+    walk.to(10, "ota", oh1=-0.01)
+    walk.to(HOLD_STEPS, gh1=OFF)
+
+    # IBC WINDOW: int swept down, to end near where it rests free
+    walk.move(0.04, vint=vdd)
+    walk.to(30, "ibc", vint=0.0)
+
+    # DAC CODES
+    # Each bit is added on top of the fit code and its weight read as the step it adds. The
+    # DAC's currents do not depend on the loop nodes, which stay where they are.
+    for code in WALK_CODES[2:]:
+        _set_code(walk, code, vdd)
+        walk.mark(f"code{code}")
+    _pair_sweeps(walk, "63", END_STEP)
+    return walk
+
+
+SWEEP_COLUMNS = ["i(vsvo1)", "i(vsvo2)", "v(vo1)", "v(vo2)", "v(vcmq)", "v(xdut.xcore.w)", "v(xdut.xcore.vcm)",
+                 "i(vio1)", "i(vio2)", "i(vsiba)", "i(vsibb)", "i(vsibc)", "v(ibias)", "i(vsib)", "i(vdd)",
+                 "v(xdut.xloop.rhi)", "v(xdut.xloop.rlo)", "v(aref)", "v(xdut.xloop.o)", "v(xdut.xloop.om)",
+                 "v(h1)", "v(h2)", "v(int)", "i(vfh1)", "i(vfh2)", "i(vfint)"]
+RELEASE_COLUMNS = ["v(xdut.xloop.hold)", "v(int)", "i(vsibc)", "v(en)", "v(xdut.xloop.xota.rz)"]
+AC_FIGURES = ["y11_re", "y11_im", "y21_re", "y21_im", "i22_re", "i22_im", "pre_gain"]
+
+
+def _control(walk, vdd):
+    lines = []
+    add = lines.append
+    fit = walk.marks["fit"][0]
+    held = walk.marks["held"][0]
+
+    # START SEQUENCE
+    # It runs first, because a first operating point of the enabled macro can fail on NaN
+    # for some samples (ss, seed 2), while one taken after a transient converges. It ends at
+    # the release, after which nothing is read. Its operating point, of the disabled macro,
+    # gets plain Newton and gmin stepping, which find it in a third of the iterations of
+    # source stepping when they do. A trtol of 15 saves a sixth of the iterations after it
+    # and moves the release by 0.2 %; 40, or 20 with an abstol of 10 pA, stalled the run.
+    add(f"alter vstep dc = {fit}")
+    add(f"stop when v(armed) < {vdd / 2:g}")
+    add("tran 2u 400u")
+    add("delete all")
+    add("wrdata release.txt " + " ".join(RELEASE_COLUMNS))
+    add("option noopiter gminsteps=0")
+
+    # WALK
+    add(f"dc vstep 0 {walk.last} 1")
+    add("wrdata walk.txt " + " ".join(SWEEP_COLUMNS))
 
     # ADMITTANCES AT F0
+    # y22 comes from the second run with both nodes driven (vo2 a quarter period ahead),
+    # less y21 from the first, because x takes no current from vm, the only change. The
+    # preamplifier's gain is taken against its own input, vo1 - vm, because the forced vo1
+    # also carries what vcmq picks up from vo1 and vo2.
+    add(f"alter vstep dc = {fit}")
     add("alter @vd1[acmag] = 1")
     add(f"ac lin 1 {F0:g} {F0:g}")
     for name, expression in [("y11", "i(vsvo1)"), ("y21", "i(vsvo2)")]:
@@ -184,83 +383,28 @@ def _control(vdd):
         add(f"let {name}_im = imag({expression})")
         add(f"echo {name}_re = $&{name}_re")
         add(f"echo {name}_im = $&{name}_im")
-    add("alter @vd1[acmag] = 0")
+    add(f"alter vstep dc = {held}")
     add("alter @vd2[acmag] = 1")
+    add("alter @vd2[acphase] = 90")
     add(f"ac lin 1 {F0:g} {F0:g}")
-    for name, expression in [("y22", "i(vsvo2)"), ("y12", "i(vsvo1)")]:
-        add(f"let {name}_re = real({expression})")
-        add(f"let {name}_im = imag({expression})")
-        add(f"echo {name}_re = $&{name}_re")
-        add(f"echo {name}_im = $&{name}_im")
-    add("alter @vd2[acmag] = 0")
-
-    # PREAMPLIFIER: vm held, vo1 swept
-    add("alter vfvm dc = $fit_vcmq")
-    add("alter rfvm = 1")
-    add("dc vd1 -0.1 0.1 0.01")
-    add("wrdata sweep_pre.txt v(xdut.xloop.o) v(xdut.xloop.om)")
-    add("alter @vd1[acmag] = 1")
-    add(f"ac lin 1 {F0:g} {F0:g}")
-    add("let pre_gain = abs(v(xdut.xloop.o))")
+    add("let i22_re = real(i(vsvo2))")
+    add("let i22_im = imag(i(vsvo2))")
+    add("echo i22_re = $&i22_re")
+    add("echo i22_im = $&i22_im")
+    add("let pre_gain = abs(v(xdut.xloop.o) / (v(vo1) - v(vm)))")
     add("echo pre_gain = $&pre_gain")
-    add("alter @vd1[acmag] = 0")
-    add("op")
-    add("let pre_o = v(xdut.xloop.o)")
-    add("echo pre_o = $&pre_o")
-    add("let pre_h1 = v(h1)")
-    add("let pre_h2 = v(h2)")
-    add("echo pre_h1 = $&pre_h1")
-    add("echo pre_h2 = $&pre_h2")
-    for follower in ("h1", "h2"):
-        add(f"let low = pre_{follower} - 0.12")
-        add(f"let high = pre_{follower} + 0.1")
-        add(f"set low_{follower} = \"$&low\"")
-        add(f"set high_{follower} = \"$&high\"")
-    add("let low = pre_h2 + $tap - 0.01")
-    add("let high = pre_h2 + $tap + 0.01")
-    add("set low_ota = \"$&low\"")
-    add("set high_ota = \"$&high\"")
-    add("let hold_h1 = pre_h1 - 0.03")
-    add("set hold_h1 = \"$&hold_h1\"")
-
-    # FOLLOWERS: hold node swept, vo1 and vm at vcmq
-    for follower in ("h1", "h2"):
-        add(f"alter r{('f' + follower)} = 1")
-        add(f"dc vf{follower} $low_{follower} $high_{follower} 0.005")
-        add(f"wrdata sweep_{follower}.txt i(vf{follower}) v(xdut.xloop.o) v(xdut.xloop.om)")
-        add(f"alter r{('f' + follower)} = 1e12")
-
-    # FOLLOWER GATE: h1 held below its level, vo1 swept
-    add("alter vfh1 dc = $hold_h1")
-    add("alter rfh1 = 1")
-    add("dc vd1 -0.03 0.03 0.002")
-    add("wrdata sweep_gate.txt i(vfh1) v(xdut.xloop.o)")
-    add("alter rfh1 = 1e12")
-
-    # OTA BALANCE: int held, h1 swept about h2 plus the tap difference
-    add("alter rfint = 1")
-    add("alter rfh1 = 1")
-    add("dc vfh1 $low_ota $high_ota 0.001")
-    add("wrdata sweep_ota.txt i(vfint) v(h2)")
-    add("alter rfh1 = 1e12")
-
-    # IBC WINDOW: int swept, h1 free
-    add(f"dc vfint 0 {vdd:g} 0.04")
-    add("wrdata sweep_ibc.txt i(vsibc) i(vsiba) i(vsibb)")
-    add("alter rfint = 1e12")
-    add("alter rfvm = 1e12")
-
-    # START SEQUENCE
-    add("tran 0.5u 200u")
-    add("wrdata release.txt v(xdut.xloop.hold) v(int) i(vsibc) v(en) v(xdut.xloop.xota.rz)")
     return "\n".join(lines)
 
 
 def probe_deck(env, header, vdd):
-    bits = "\n".join(BIT_LINE.format(index=index) for index in range(6))
+    walk = walk_plan(vdd)
+    bits = "\n".join(f"Bt{index} t{index} 0 V=v(norm)*{walk.pwl(f't{index}')}" for index in range(6))
+    fields = {name: walk.pwl(name) for name in STIMULI[6:]}
     deck = ["* cirquad block runs for the model", header, f".include {env['SIGNOFF_NETLIST']}"]
     deck += probe_levels(env)
-    deck.append(PROBE.format(vdd="{vdd}", bits=bits, control=_control(vdd)))
+    deck.append(PROBE.format(vdd="{vdd}", vdd_value=f"{vdd:g}", enable=f"{T_ENABLE:g}",
+                             enable_high=f"{T_ENABLE + 10e-9:g}", bits=bits, gain=f"{GATE_GAIN:g}",
+                             control=_control(walk, vdd), **fields))
     return "\n".join(deck)
 
 
@@ -273,6 +417,8 @@ def run_ngspice(folder, deck):
     with open(log, "w") as handle, open(errors, "w") as error_handle:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=handle, stderr=error_handle)
     text = log.read_text(errors="replace") + errors.read_text(errors="replace")
+    # The start sequence ends at a breakpoint, which ngspice reports as an interruption
+    text = text.replace("tran simulation interrupted", "", 1)
     if result.returncode != 0 or re.search(r"(?im)^\s*error|timestep too small|simulation interrupted", text):
         raise ModelError(f"ngspice failed in {folder}, see {log} and {errors}")
     return log
@@ -281,27 +427,36 @@ def run_ngspice(folder, deck):
 # FITS
 
 def fit_tanh(x, y, ut, span=0.1):
-    """Least-squares fit of y = I tanh((x - x0) / (2 n UT)) + c over |x - x0| < span."""
+    """Least-squares fit of y = I tanh((x - x0) / (2 n UT)) + c over |x - x0| < span, on a
+    grid of n (0.01) and x0 (1 mV), with I and c solved at each grid point."""
     x = np.asarray(x, float)
     y = np.asarray(y, float)
-    best = None
-    for n in np.arange(0.9, 3.0, 0.01):
-        for x0 in np.arange(-0.03, 0.0301, 0.001):
-            keep = np.abs(x - x0) < span
-            if keep.sum() < 8:
-                continue
-            basis = np.column_stack([np.tanh((x[keep] - x0) / (2 * n * ut)), np.ones(keep.sum())])
-            coef, *_ = np.linalg.lstsq(basis, y[keep], rcond=None)
-            error = float(np.sum((basis @ coef - y[keep]) ** 2)) / keep.sum()
-            if best is None or error < best[0]:
-                best = (error, coef[0], n, x0, coef[1])
-    if best is None:
+    slopes = np.arange(0.9, 3.0, 0.01)
+    offsets = np.arange(-0.03, 0.0301, 0.001)
+    keep = np.abs(x[None, :] - offsets[:, None]) < span
+    count = keep.sum(axis=1)
+    if count.max() < 8:
         raise ModelError("tanh fit: too few points")
-    error, current, n, x0, c = best
-    rms = math.sqrt(error)
-    if rms > 0.05 * abs(current):
-        raise ModelError(f"tanh fit: residual {rms:.3g} against {current:.3g}")
-    return {"i": float(current), "n": float(n), "x0": float(x0), "c": float(c), "rms": rms}
+
+    # GRID OF TWO-PARAMETER FITS
+    basis = np.tanh((x[None, None, :] - offsets[None, :, None]) / (2 * slopes[:, None, None] * ut)) * keep
+    target = y[None, :] * keep
+    sum_t = basis.sum(axis=2)
+    sum_y = target.sum(axis=1)[None, :]
+    centred_t = basis - (sum_t / count)[:, :, None] * keep
+    with np.errstate(divide="ignore", invalid="ignore"):
+        current = np.sum(centred_t * target[None, :, :], axis=2) / np.sum(centred_t * centred_t, axis=2)
+        offset = (sum_y - current * sum_t) / count
+        error = np.sum((current[:, :, None] * basis + offset[:, :, None] * keep - target[None, :, :]) ** 2,
+                       axis=2) / count
+    error = np.where((count >= 8)[None, :] & np.isfinite(error), error, np.inf)
+
+    i, j = np.unravel_index(np.argmin(error), error.shape)
+    rms = math.sqrt(error[i, j])
+    if rms > 0.05 * abs(current[i, j]):
+        raise ModelError(f"tanh fit: residual {rms:.3g} against {current[i, j]:.3g}")
+    return {"i": float(current[i, j]), "n": float(slopes[i]), "x0": float(offsets[j]), "c": float(offset[i, j]),
+            "rms": rms}
 
 
 def fit_follower(h, i, ut):
@@ -337,6 +492,39 @@ def bias_law(side, fits, reference):
             f"nl{side}": float(n_slope), f"ib{side}0": float(reference)}
 
 
+def gate_slope(o, h, current, sink, source_slope, ut):
+    """Slope factor of a follower seen from its gate, from its current against the gate
+    voltage o over 0.3 to 30 times its sink. Its source h may move a few mV meanwhile,
+    which is taken out through the follower's slope factor seen from the source."""
+    o = np.asarray(o, float)
+    h = np.asarray(h, float)
+    ratio = (np.asarray(current, float) + sink) / sink
+    keep = (ratio > 0.3) & (ratio < 30)
+    if keep.sum() < 5:
+        raise ModelError("follower gate: too few points in the exponential region")
+    level = np.log(ratio[keep]) + (h[keep] - h[keep][0]) / (source_slope * ut)
+    return float(1.0 / (np.polyfit(o[keep], level, 1)[0] * ut))
+
+
+def release(run, vdd, enable=T_ENABLE):
+    """Release time after the enable edge, and the integrator capacitor and int 2 us before it."""
+    t = np.asarray(run["time"], float)
+    hold = np.asarray(run["v(xdut.xloop.hold)"], float)
+    high = np.nonzero((t > enable) & (hold > vdd / 2))[0]
+    if len(high) == 0:
+        raise ModelError("release: hold never rises after en")
+    after = np.nonzero((t > t[high[0]]) & (hold < vdd / 2))[0]
+    if len(after) == 0:
+        raise ModelError("release: hold not released within the run")
+    edge = after[0]
+    t_release = crossing(t[edge - 1:edge + 1], hold[edge - 1:edge + 1] - vdd / 2)
+    # The hold ties the integrator capacitor to the start level and leaves int where the
+    # second stage's replica bias puts it, so the two differ until the release.
+    return {"trel": t_release - enable,
+            "vst": float(np.interp(t_release - 2e-6, t, run["v(xdut.xloop.xota.rz)"])),
+            "vih": float(np.interp(t_release - 2e-6, t, run["v(int)"]))}
+
+
 def crossing(x, y):
     x = np.asarray(x, float)
     y = np.asarray(y, float)
@@ -363,59 +551,69 @@ def fit_window(v, i):
     return {"floor": low, "span": span, "centre": centre, "width": span / (4 * slope)}
 
 
-def _sweep(folder, name, columns):
-    """A DC sweep's columns; a sweep written in two halves out from 0 is joined in order."""
-    stem = name[:-len(".txt")]
-    up = folder / f"{stem}_up.txt"
-    if not up.is_file():
-        return load_wrdata(folder / name, columns, scale="v-sweep")
-    halves = [load_wrdata(up, columns, scale="v-sweep")]
-    down = folder / f"{stem}_down.txt"
-    if not down.is_file():
-        raise ModelError(f"{down} not found")
-    lines = [line.split() for line in down.read_text().splitlines() if line.strip()]
-    header = [word.lower() for word in lines[0]]
+def read_walk(path, columns, walk):
+    """A sweep of the walk, as a dict of arrays with the step index under 'step'."""
     try:
-        data = np.array([[float(word) for word in line] for line in lines[1:]])
-        wanted = {key: data[::-1, header.index(key.lower())] for key in ["v-sweep"] + list(columns)}
-    except (ValueError, IndexError):
-        raise ModelError(f"{down}: unreadable sweep") from None
-    if len(data) < 2 or np.any(np.diff(wanted["v-sweep"]) <= 0):
-        raise ModelError(f"{down}: the sweep does not fall from 0")
-    halves.insert(0, wanted)
-    return {key: np.concatenate([halves[0][key], halves[1][key]]) for key in halves[1]}
+        table = load_wrdata(path, columns, scale="v-sweep")
+    except MeasurementError as error:
+        raise ModelError(str(error)) from None
+    steps = table.pop("v-sweep")
+    index = np.rint(steps).astype(int)
+    if np.any(np.abs(steps - index) > 1e-6) or np.any(np.diff(index) != 1):
+        raise ModelError(f"{path}: the steps are not consecutive integers")
+    if index[-1] > walk.last:
+        raise ModelError(f"{path}: step {index[-1]} beyond the walk's {walk.last}")
+    table["step"] = index
+    return table
 
 
-def _end_fits(folder, side, ut):
-    """(bias, tanh fit) of FCS-A or FCS-B at each end of the code."""
-    columns, drive, current, bias = {
-        "a": (A_COLUMNS, lambda s: s["v(xdut.xcore.w)"] - s["v(vo2)"], "i(vsvo1)", "i(vsiba)"),
-        "b": (B_COLUMNS, lambda s: s["v(vo1)"] - s["v(vcmq)"], "i(vsvo2)", "i(vsibb)"),
-    }[side]
-    fits = []
-    for code in BIAS_CODES[:-1]:
-        sweep = _sweep(folder, f"sweep_{side}{code}.txt", columns)
-        fits.append((float(np.median(sweep[bias])), fit_tanh(drive(sweep), sweep[current], ut)))
-    return fits
+def stretch(table, span):
+    """The rows of a walk's sweep from step span[0] to span[1], both included."""
+    first, last = span
+    start = first - int(table["step"][0])
+    if start < 0 or last > table["step"][-1]:
+        raise ModelError(f"steps {first} to {last} are not all in the sweep")
+    return {key: values[start:start + last - first + 1] for key, values in table.items()}
+
+
+def dac_weights(side, current):
+    """The DAC's offset and bit weights from its current at each code of the walk, per unit of ibias."""
+    missing = [code for code in WALK_CODES if code not in current]
+    if missing:
+        raise ModelError(f"DAC {side.upper()}: no current at codes {missing}")
+    weights = {f"{side}64": current[0]}
+    for previous, code in zip(WALK_CODES, WALK_CODES[1:]):
+        weights[f"{side}{(code - previous).bit_length() - 1}"] = current[code] - current[previous]
+    # An operating point of this macro can settle with a bias line off, which no fit survives
+    if not current[0] > 0.3 * current[FIT_CODE]:
+        raise ModelError(f"DAC {side.upper()}: {current[0]:.3g} at code 0 against "
+                         f"{current[FIT_CODE]:.3g} at code {FIT_CODE}, per unit of ibias")
+    bits = [weights[f"{side}{k}"] for k in range(6)]
+    if min(bits) <= 0:
+        raise ModelError(f"DAC {side.upper()}: a weight is not positive: {bits}")
+    return weights
 
 
 def extract(folder, temp, vdd):
     """Model parameters from the block runs left in folder."""
     ut = K_OVER_Q * (temp + 273.15)
+    walk = walk_plan(vdd)
     log = folder / "run.log"
     scalars = load_figures(log)
-    need = ["y11_im", "y22_im", "y21_re", "y21_im", "pre_gain", "pre_o"]
-    missing = [name for name in need if name not in scalars]
+    missing = [name for name in AC_FIGURES if name not in scalars]
     if missing:
         raise ModelError(f"{log}: missing figures " + ", ".join(missing))
+    sweep = read_walk(folder / "walk.txt", SWEEP_COLUMNS, walk)
+    if sweep["step"][0] != 0 or sweep["step"][-1] != walk.last:
+        raise ModelError(f"{folder}: the sweep does not cover the walk")
 
-    codes = {}
-    for code in DAC_CODES:
-        names = [f"code{code}_{number}" for number in range(len(CODE_COLUMNS))]
-        missing = [name for name in names if name not in scalars]
-        if missing:
-            raise ModelError(f"{log}: missing figures " + ", ".join(missing))
-        codes[code] = {column: scalars[name] for column, name in zip(CODE_COLUMNS, names)}
+    def part(name):
+        return stretch(sweep, walk.marks[name])
+
+    def point(name):
+        return {key: float(values[0]) for key, values in part(name).items()}
+
+    codes = {code: point(f"code{code}") for code in WALK_CODES}
     at = codes[FIT_CODE]
     w0 = 2 * math.pi * F0
     pin = at["i(vsib)"]
@@ -425,37 +623,41 @@ def extract(folder, temp, vdd):
     iba = at["i(vsiba)"]
     ibb = at["i(vsibb)"]
     for side, column in (("a", "i(vsiba)"), ("b", "i(vsibb)")):
-        current = {code: values[column] / values["i(vsib)"] for code, values in codes.items()}
-        p[f"{side}64"] = current[0]
-        for k in range(6):
-            p[f"{side}{k}"] = current[1 << k] - current[0]
-        # An operating point of this macro can settle with a bias line off, which no fit survives
-        if not current[0] > 0.3 * current[FIT_CODE]:
-            raise ModelError(f"DAC {side.upper()}: {current[0]:.3g} at code 0 against "
-                             f"{current[FIT_CODE]:.3g} at code {FIT_CODE}, per unit of ibias")
-        weights = [p[f"{side}{k}"] for k in range(6)]
-        if min(weights) <= 0:
-            raise ModelError(f"DAC {side.upper()}: a weight is not positive: {weights}")
+        p.update(dac_weights(side, {code: values[column] / values["i(vsib)"] for code, values in codes.items()}))
 
     # FCS-A
-    a = _sweep(folder, "sweep_a.txt", A_COLUMNS)
-    fa = fit_tanh(a["v(xdut.xcore.w)"] - a["v(vo2)"], a["i(vsvo1)"], ut)
+    def drive_a(s):
+        return s["v(xdut.xcore.w)"] - s["v(vo2)"]
+
+    def drive_b(s):
+        return s["v(vo1)"] - s["v(vcmq)"]
+
+    a = part("a")
+    fa = fit_tanh(drive_a(a), a["i(vsvo1)"], ut)
     p["offa"] = fa["x0"]
     fio1 = fit_tanh(a["v(vcmq)"] - a["v(vo2)"], a["i(vio1)"], ut)
     p["kio1"] = -fio1["i"] / fa["i"]
     p["offio1"] = fio1["x0"]
-    slope_vo2 = np.polyfit(a["v-sweep"], a["i(vsvo2)"], 1)[0]
+    slope_vo2 = np.polyfit(a["v(vo2)"] - a["v(vcmq)"], a["i(vsvo2)"], 1)[0]
     p["g2"] = max(-slope_vo2, 1e-12)
-    p.update(bias_law("a", [(iba, fa)] + _end_fits(folder, "a", ut), iba))
+    ends = []
+    for code in (0, 63):
+        end = part(f"a{code}")
+        ends.append((float(np.median(end["i(vsiba)"])), fit_tanh(drive_a(end), end["i(vsvo1)"], ut)))
+    p.update(bias_law("a", [(iba, fa)] + ends, iba))
 
     # FCS-B AND FCS-C
-    b = _sweep(folder, "sweep_b.txt", B_COLUMNS)
-    fb = fit_tanh(b["v(vo1)"] - b["v(vcmq)"], b["i(vsvo2)"], ut)
+    b = part("b")
+    fb = fit_tanh(drive_b(b), b["i(vsvo2)"], ut)
     p["offb"] = fb["x0"]
-    p.update(bias_law("b", [(ibb, fb)] + _end_fits(folder, "b", ut), ibb))
-    fio2 = fit_tanh(b["v(vo1)"] - b["v(vcmq)"], b["i(vio2)"], ut)
+    ends = []
+    for code in (0, 63):
+        end = part(f"b{code}")
+        ends.append((float(np.median(end["i(vsibb)"])), fit_tanh(drive_b(end), end["i(vsvo2)"], ut)))
+    p.update(bias_law("b", [(ibb, fb)] + ends, ibb))
+    fio2 = fit_tanh(drive_b(b), b["i(vio2)"], ut)
     p["kio2"] = -fio2["i"] / fb["i"]
-    ibw = fb["i"] * np.tanh((b["v(vo1)"] - b["v(vcmq)"] - fb["x0"]) / (2 * fb["n"] * ut))
+    ibw = fb["i"] * np.tanh((drive_b(b) - fb["x0"]) / (2 * fb["n"] * ut))
     fc = fit_tanh(b["v(xdut.xcore.w)"] - b["v(vcmq)"], ibw, ut, span=0.06)
     ibc_sweep = float(np.median(b["i(vsibc)"]))
     p["kc"] = fc["i"] / ibc_sweep
@@ -464,53 +666,50 @@ def extract(folder, temp, vdd):
     p["kbw"] = 1.0
 
     # R1, with every other DC load on vo1
-    r = _sweep(folder, "sweep_r1.txt", ["i(vsvo1)", "v(vo1)", "v(xdut.xcore.vcm)"])
+    r = part("r1")
     slope = np.polyfit(r["v(vo1)"] - r["v(xdut.xcore.vcm)"], r["i(vsvo1)"], 1)[0]
     p["r1"] = -1.0 / slope
     p["vcmq0"] = at["v(vcmq)"]
     p["vcmoff"] = at["v(xdut.xcore.vcm)"] - at["v(vcmq)"]
 
     # CAPACITANCES AND PHASE ERROR
+    y21 = complex(scalars["y21_re"], scalars["y21_im"])
+    y22 = (complex(scalars["i22_re"], scalars["i22_im"]) - y21) / 1j
     p["c1"] = -scalars["y11_im"] / w0
-    p["c2"] = -scalars["y22_im"] / w0
-    lag = -math.atan2(scalars["y21_im"], scalars["y21_re"])
-    if scalars["y21_re"] < 0:
-        lag = -math.atan2(-scalars["y21_im"], -scalars["y21_re"])
+    p["c2"] = -y22.imag / w0
+    lag = -math.atan2(y21.imag, y21.real)
+    if y21.real < 0:
+        lag = -math.atan2(-y21.imag, -y21.real)
     p["taux"] = math.tan(lag) / w0
 
     # PREAMPLIFIER
-    pre = _sweep(folder, "sweep_pre.txt", ["v(xdut.xloop.o)", "v(xdut.xloop.om)"])
-    fp = fit_tanh(pre["v-sweep"], pre["v(xdut.xloop.o)"], ut)
+    pre = part("pre")
+    fp = fit_tanh(drive_b(pre), pre["v(xdut.xloop.o)"], ut)
     p["gpre"] = scalars["pre_gain"]
     p["npre"] = fp["n"]
-    p["opre"] = scalars["pre_o"]
+    p["opre"] = point("held")["v(xdut.xloop.o)"]
 
     # FOLLOWERS
     for k, name in ((1, "h1"), (2, "h2")):
-        f = _sweep(folder, f"sweep_{name}.txt", [f"i(vf{name})", "v(xdut.xloop.o)", "v(xdut.xloop.om)"])
-        ff = fit_follower(f["v-sweep"], f[f"i(vf{name})"], ut)
+        f = part(name)
+        ff = fit_follower(f[f"v({name})"], f[f"i(vf{name})"], ut)
         gate = float(np.median(f["v(xdut.xloop.o)" if k == 1 else "v(xdut.xloop.om)"]))
         p[f"vgs{k}"] = gate - ff["h_at_sink"]
         if k == 1:
             p["isf"] = ff["sink"]
             p["nf"] = ff["n"]
-    gate = _sweep(folder, "sweep_gate.txt", ["i(vfh1)", "v(xdut.xloop.o)"])
-    ratio = (gate["i(vfh1)"] + p["isf"]) / p["isf"]
-    keep = (ratio > 0.3) & (ratio < 30)
-    if keep.sum() < 5:
-        raise ModelError("follower gate: too few points in the exponential region")
-    p["ng"] = 1.0 / (np.polyfit(gate["v(xdut.xloop.o)"][keep], np.log(ratio[keep]), 1)[0] * ut)
+    gate = part("gate")
+    p["ng"] = gate_slope(gate["v(xdut.xloop.o)"], gate["v(h1)"], gate["i(vfh1)"], p["isf"], p["nf"], ut)
 
     # OTA BALANCE
-    o = _sweep(folder, "sweep_ota.txt", ["i(vfint)", "v(h2)"])
-    balance = crossing(o["v-sweep"], o["i(vfint)"] - np.median(o["i(vfint)"][[0, -1]]))
-    tap = at["v(xdut.xloop.rhi)"] - at["v(xdut.xloop.rlo)"]
-    p["ktap"] = tap / at["v(aref)"]
-    p["voff"] = balance - float(np.median(o["v(h2)"])) - tap
+    o = part("ota")
+    tap = o["v(xdut.xloop.rhi)"] - o["v(xdut.xloop.rlo)"]
+    p["ktap"] = (at["v(xdut.xloop.rhi)"] - at["v(xdut.xloop.rlo)"]) / at["v(aref)"]
+    p["voff"] = crossing(o["v(h1)"] - o["v(h2)"] - tap, o["i(vfint)"] - np.median(o["i(vfint)"][[0, -1]]))
 
     # IBC WINDOW, per unit of IBA IBB
-    window = _sweep(folder, "sweep_ibc.txt", ["i(vsibc)", "i(vsiba)", "i(vsibb)"])
-    fw = fit_window(window["v-sweep"], window["i(vsibc)"])
+    window = part("ibc")
+    fw = fit_window(window["v(int)"], window["i(vsibc)"])
     p["iab0"] = iba * ibb
     p["ibcfl"] = fw["floor"]
     p["ibcst"] = fw["span"]
@@ -518,23 +717,7 @@ def extract(folder, temp, vdd):
     p["vw"] = fw["width"]
 
     # START SEQUENCE
-    rel = load_wrdata(folder / "release.txt", ["v(xdut.xloop.hold)", "v(int)", "i(vsibc)", "v(en)",
-                                               "v(xdut.xloop.xota.rz)"])
-    t = rel["time"]
-    hold = rel["v(xdut.xloop.hold)"]
-    enabled = t > 10e-6
-    high = np.nonzero(enabled & (hold > vdd / 2))[0]
-    if len(high) == 0:
-        raise ModelError("release: hold never rises after en")
-    after = np.nonzero((t > t[high[0]]) & (hold < vdd / 2))[0]
-    if len(after) == 0:
-        raise ModelError("release: hold not released within the run")
-    t_release = float(t[after[0]])
-    p["trel"] = t_release - 10e-6
-    # The hold ties the integrator capacitor to the start level and leaves int where the
-    # second stage's replica bias puts it, so the two differ until the release.
-    p["vst"] = float(np.interp(t_release - 2e-6, t, rel["v(xdut.xloop.xota.rz)"]))
-    p["vih"] = float(np.interp(t_release - 2e-6, t, rel["v(int)"]))
+    p.update(release(load_wrdata(folder / "release.txt", RELEASE_COLUMNS), vdd))
 
     # SUPPLY
     p["idd0"] = -at["i(vdd)"] - iba - ibb - at["i(vsibc)"] - pin

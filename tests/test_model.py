@@ -159,20 +159,207 @@ def test_bias_law_needs_two_currents():
         model.bias_law("b", [(250e-9, {"i": 2.6e-7, "n": 1.6})], 250e-9)
 
 
-def write_sweep(path, values):
-    rows = [" v-sweep i(x)"] + [f" {v:.4f} {2 * v:.4f}" for v in values]
+# WALK
+
+def start_state(vdd=1.2):
+    return dict(model.bit_levels(0, vdd), d1=0.0, d2=0.0, trk=0.0, gvm=model.OFF, gh1=model.OFF, oh1=0.0,
+                wtap=0.0, wgate=0.0, gh2=model.OFF, oh2=0.0, gint=model.OFF, vint=0.6, vref=model.AREF)
+
+
+def test_walk_moves_and_marks():
+    walk = model.Walk(**start_state())
+    walk.to(2)
+    walk.to(4, "ramp", d1=0.08)
+    walk.move(0.03, d1=0.0)
+    assert walk.last == 9
+    assert walk.marks["ramp"] == (2, 6)
+    assert walk.pwl("d1") == "pwl(v(place), 0, 0, 2, 0, 6, 0.08, 9, 0)"
+
+
+@pytest.mark.parametrize("change", [{"steps": 0, "d1": 0.1}, {"steps": 2, "d9": 0.1}])
+def test_walk_refuses_a_bad_move(change):
+    walk = model.Walk(**start_state())
+    with pytest.raises(model.ModelError):
+        walk.to(**change)
+
+
+def test_walk_needs_every_stimulus_and_one_mark_a_name():
+    state = start_state()
+    del state["vref"]
+    with pytest.raises(model.ModelError):
+        model.Walk(**state)
+    walk = model.Walk(**start_state())
+    walk.mark("here")
+    with pytest.raises(model.ModelError):
+        walk.mark("here")
+
+
+def test_bit_path_is_fine_across_the_switch_window():
+    levels = np.array(model.bit_path(1.2, 0.006))
+    assert levels[-1] == pytest.approx(1.2)
+    assert np.all(np.diff(levels) > 0)
+    low, high = model.SWITCH_WINDOW
+    inside = np.diff(levels)[(levels[:-1] >= low - 1e-9) & (levels[1:] <= high + 1e-9)]
+    assert inside.max() <= 0.006 + 1e-9
+    assert np.diff(levels).max() <= model.BIT_STEP + 1e-9
+
+
+def test_set_code_raises_one_bit_at_a_time_and_never_lowers():
+    walk = model.Walk(**start_state())
+    model._set_code(walk, 3, 1.2)
+    moved = [sorted(key for key in now if now[key] != before[key])
+             for (_, before), (_, now) in zip(walk.states, walk.states[1:])]
+    assert all(len(keys) == 1 for keys in moved)
+    assert walk.state["t0"] == 1.2 and walk.state["t1"] == 1.2 and walk.state["t2"] == 0.0
+    with pytest.raises(model.ModelError):
+        model._set_code(walk, 1, 1.2)
+
+
+@pytest.mark.parametrize("vdd", [1.08, 1.2, 1.32])
+def test_walk_plan_reaches_every_code_it_reads(vdd):
+    walk = model.walk_plan(vdd)
+    for code in model.WALK_CODES:
+        step = walk.marks[f"code{code}"][0]
+        state = [s for n, s in walk.states if n <= step][-1]
+        assert model.bit_levels(code, vdd) == {bit: state[bit] for bit in model.bit_levels(code, vdd)}
+    for name in ["a0", "b0", "a", "b", "a63", "b63", "r1", "pre", "h1", "h2", "gate", "ota", "ibc", "fit", "held"]:
+        first, last = walk.marks[name]
+        assert 0 < first <= last <= walk.last
+
+
+def test_probe_deck_names_every_stimulus(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt core vdd vss vo1 vo2 io1 io2 vcmq iba ibb ibc ibv en\n.ends core\n")
+    deck = model.probe_deck({"SIGNOFF_NETLIST": str(netlist)}, "* header", 1.2)
+    assert "{" not in deck.split(".control")[0].replace("{vdd}", "")
+    assert deck.count("pwl(v(place)") == len(model.STIMULI)
+    assert f"dc vstep 0 {model.walk_plan(1.2).last} 1" in deck
+
+
+# WALK RECORDS
+
+def write_walk(path, steps, columns):
+    rows = [" v-sweep " + " ".join(columns)]
+    rows += [f" {step:.8e} " + " ".join(f"{10 * step + k:.6e}" for k in range(len(columns))) for step in steps]
     path.write_text("\n".join(rows) + "\n")
 
 
-def test_sweep_halves_are_joined_in_order(tmp_path):
-    write_sweep(tmp_path / "sweep_a_up.txt", [0.01 * k for k in range(16)])
-    write_sweep(tmp_path / "sweep_a_down.txt", [-0.01 * k for k in range(1, 16)])
-    sweep = model._sweep(tmp_path, "sweep_a.txt", ["i(x)"])
-    assert list(np.round(sweep["v-sweep"], 4)) == [round(0.01 * k, 4) for k in range(-15, 16)]
-    assert np.allclose(sweep["i(x)"], 2 * sweep["v-sweep"])
-
-
-def test_sweep_half_missing_fails(tmp_path):
-    write_sweep(tmp_path / "sweep_a_up.txt", [0.01 * k for k in range(16)])
+def test_read_walk_and_stretch(tmp_path):
+    walk = model.walk_plan(1.2)
+    path = tmp_path / "walk.txt"
+    write_walk(path, range(walk.last + 1), ["i(a)", "v(b)"])
+    table = model.read_walk(path, ["i(a)", "v(b)"], walk)
+    part = model.stretch(table, (5, 8))
+    assert list(part["step"]) == [5, 6, 7, 8]
+    assert list(part["v(b)"]) == pytest.approx([51, 61, 71, 81])
     with pytest.raises(model.ModelError):
-        model._sweep(tmp_path, "sweep_a.txt", ["i(x)"])
+        model.stretch(table, (walk.last - 1, walk.last + 1))
+
+
+@pytest.mark.parametrize("steps", [[0, 1, 2, 4, 5, 6, 7, 8, 9, 10, 11], [0, 1, 2, 3, 3.5, 4, 5, 6, 7, 8, 9]])
+def test_read_walk_refuses_missing_or_broken_steps(tmp_path, steps):
+    path = tmp_path / "walk.txt"
+    write_walk(path, steps, ["i(a)"])
+    with pytest.raises(model.ModelError):
+        model.read_walk(path, ["i(a)"], model.walk_plan(1.2))
+
+
+def test_read_walk_refuses_a_missing_column_or_file(tmp_path):
+    path = tmp_path / "walk.txt"
+    write_walk(path, range(20), ["i(a)"])
+    with pytest.raises(model.ModelError):
+        model.read_walk(path, ["i(a)", "v(b)"], model.walk_plan(1.2))
+    with pytest.raises(model.ModelError):
+        model.read_walk(tmp_path / "none.txt", ["i(a)"], model.walk_plan(1.2))
+
+
+def test_read_walk_refuses_garbled_values(tmp_path):
+    path = tmp_path / "walk.txt"
+    write_walk(path, range(20), ["i(a)"])
+    lines = path.read_text().splitlines()
+    lines[5] = lines[5].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(model.ModelError):
+        model.read_walk(path, ["i(a)"], model.walk_plan(1.2))
+
+
+# DAC WEIGHTS
+
+def test_dac_weights_from_the_walked_codes():
+    unit = 0.025
+    current = {code: unit * (64 + code) for code in model.WALK_CODES}
+    weights = model.dac_weights("a", current)
+    assert weights["a64"] == pytest.approx(64 * unit)
+    for k in range(6):
+        assert weights[f"a{k}"] == pytest.approx(unit * (1 << k))
+
+
+def test_dac_weights_show_two_swapped_switches():
+    unit = 0.025
+    swapped = {0: 16, 4: 1}
+    current = {}
+    for code in model.WALK_CODES:
+        units = 64 + sum(swapped.get(k, 1 << k) for k in range(6) if (code >> k) & 1)
+        current[code] = unit * units
+    weights = model.dac_weights("a", current)
+    assert weights["a0"] == pytest.approx(16 * unit) and weights["a4"] == pytest.approx(unit)
+
+
+def test_dac_weights_refuse_a_dead_line_a_negative_step_or_a_missing_code():
+    current = {code: 0.025 * (64 + code) for code in model.WALK_CODES}
+    with pytest.raises(model.ModelError):
+        model.dac_weights("b", {**current, 0: 0.1 * current[32]})
+    with pytest.raises(model.ModelError):
+        model.dac_weights("b", {**current, 35: current[33] - 0.001})
+    del current[39]
+    with pytest.raises(model.ModelError):
+        model.dac_weights("b", current)
+
+
+# FOLLOWER GATE AND RELEASE
+
+def test_gate_slope_with_a_held_source():
+    o = np.linspace(0.66, 0.87, 31)
+    sink = 6e-9
+    current = sink * (2.65 * np.exp((o - 0.7687) / (1.35 * UT))) - sink
+    assert model.gate_slope(o, np.full_like(o, 0.58), current, sink, 1.19, UT) == pytest.approx(1.35, rel=1e-6)
+
+
+def test_gate_slope_takes_out_a_moving_source():
+    o = np.linspace(0.66, 0.87, 31)
+    h = 0.58 + 0.04 * (o - 0.7687)
+    sink = 6e-9
+    current = sink * 2.65 * np.exp((o - 0.7687) / (1.35 * UT) - (h - 0.58) / (1.19 * UT)) - sink
+    assert model.gate_slope(o, h, current, sink, 1.19, UT) == pytest.approx(1.35, rel=1e-6)
+    assert model.gate_slope(o, h, current, sink, 2.38, UT) != pytest.approx(1.35, rel=1e-3)
+
+
+def test_gate_slope_needs_the_exponential_region():
+    o = np.linspace(0.66, 0.87, 31)
+    with pytest.raises(model.ModelError):
+        model.gate_slope(o, np.full_like(o, 0.58), np.full_like(o, 1e-6), 6e-9, 1.19, UT)
+
+
+def release_run(fall=87e-6, rise=10.2e-6):
+    t = np.arange(0, 95e-6, 0.5e-6)
+    hold = np.where((t > rise) & (t < fall), 1.2, 0.0) + np.where(t <= rise, 1.2, 0.0)
+    hold = np.where(t >= fall, 1.2 - 1.2 * np.clip((t - fall) / 1e-6, 0, 1), hold)
+    return {"time": t, "v(xdut.xloop.hold)": hold, "v(xdut.xloop.xota.rz)": 0.5 + 1e3 * t,
+            "v(int)": np.full_like(t, 1.17)}
+
+
+def test_release_known_answer():
+    run = release_run()
+    figures = model.release(run, 1.2)
+    assert figures["trel"] == pytest.approx(87.5e-6 - 10e-6, abs=1e-9)
+    assert figures["vst"] == pytest.approx(0.5 + 1e3 * 85.5e-6)
+    assert figures["vih"] == pytest.approx(1.17)
+
+
+def test_release_fails_without_the_fall():
+    run = release_run(fall=1.0)
+    with pytest.raises(model.ModelError):
+        model.release(run, 1.2)
+    run["v(xdut.xloop.hold)"] = np.zeros_like(run["time"])
+    with pytest.raises(model.ModelError):
+        model.release(run, 1.2)
