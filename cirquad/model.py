@@ -76,11 +76,13 @@ Cibias vdd ibsrc 1p
 Vsib ibsrc ibias 0
 
 * WALK AND TRIM BITS
-* The walk's place is the step over a 1 V source, and every level it sets is scaled by that
-* source, so that source stepping ramps the supply at one place instead of walking the plan.
-Vstep step 0 dc 0
+* The walk's place is the value of a resistor, which source stepping leaves alone, and every
+* level the walk sets is scaled by a 1 V source, which source stepping ramps with the supply.
+* A place taken as a step source over a 1 V source put NaN on every node of an ss sample.
+Bstep 0 step I=1
+Rstep step 0 1
+Bplace place 0 V=v(step)-1
 Vnorm norm 0 dc 1
-Bplace place 0 V=v(step)/max(v(norm),1e-9)
 {bits}
 
 XDUT vdd 0 en ibias aref t0 t1 t2 t3 t4 t5 vo1 vo2 io1 io2 vcmq iba ibb iba_d ibb_d ibc_l ibc vm h1 h2 int enrel cirquad
@@ -122,16 +124,11 @@ Vfint fint 0 0
 Rrel enrel en 1
 Rrelo enrel 0 1e12
 
-* START SEQUENCE STOP
-* hold is high with en low, so the stop that ends the run at the release is armed only
-* after the enable edge.
-Barmed armed 0 V=v(xdut.xloop.hold)+(time<{enable}?{vdd_value}:0)
-
 * Every operating point of the enabled macro fails plain Newton and gmin stepping and is
 * found by source stepping, so both are skipped after the start sequence. Source stepping
 * itself failed on singular nodes for some samples until every node got 1e12 ohm to ground,
 * 1 pA a volt against the nA currents measured here.
-.option method=gear reltol=1e-4 itl1=100 trtol=15 rshunt=1e12
+.option method=gear reltol=1e-4 itl1=100 rshunt=1e12
 .control
 set num_threads=1
 set wr_singlescale
@@ -158,12 +155,14 @@ FOLLOWER_STEP = 0.005                   # and of a held hold node
 GATE_STEP = 0.002                       # vo1 with h1 held
 GATE_GAIN = 3.0                         # h2's move over vo1's, see the follower gate
 AREF_RAISED = 1.5                       # aref while the followers are swept, V
+INT_FREE = 0.15                         # where int rests with vo1 still, V
+INT_HELD = 0.6                          # int for the follower and OTA sweeps, V
 
 # A switch of the DAC passes from off to on within 5 to 30 mV of its bit line, between 0.43
-# and 0.53 V over the corners, and the bias lines jump there. Newton could not follow the
+# and 0.60 V over the corners and samples, and the bias lines jump there. Newton could not follow the
 # 16 and 32 Iu weights across that in steps of 10 mV, so every bit crosses SWITCH_WINDOW in
 # fine steps, only upward and one bit a move.
-SWITCH_WINDOW = (0.38, 0.58)
+SWITCH_WINDOW = (0.38, 0.62)
 SWITCH_STEP = 0.0075
 SMALL_SWITCH_STEP = 0.015               # t0 to t2, whose weights move the lines little
 BIT_STEP = 0.15                         # outside the window
@@ -258,7 +257,7 @@ def _pair_sweeps(walk, suffix, step):
 
 def walk_plan(vdd):
     walk = Walk(**bit_levels(0, vdd), d1=0.0, d2=0.0, trk=0.0, gvm=OFF, gh1=OFF, oh1=0.0, wtap=0.0, wgate=0.0,
-                gh2=OFF, oh2=0.0, gint=OFF, vint=0.6, vref=AREF)
+                gh2=OFF, oh2=0.0, gint=OFF, vint=INT_FREE, vref=AREF)
 
     # CODE 0 AND THE FIT CODE
     # The operating point at the start settles a few 1e-4 away from where the walk's own
@@ -292,6 +291,7 @@ def walk_plan(vdd):
     # below the tap difference between the sweeps. Where the two meet, the OTA's first stage
     # turns over within a few mV, which a coarse step leaves Newton unable to follow.
     walk.to(2 * HOLD_STEPS, gint=ON)
+    walk.move(0.04, vint=INT_HELD)
     walk.move(0.1, vref=AREF_RAISED)
     walk.to(HOLD_STEPS, gh2=ON)
     walk.move(FOLLOWER_STEP, oh2=-0.12)
@@ -357,25 +357,24 @@ def _control(walk, vdd):
     # for some samples (ss, seed 2), while one taken after a transient converges. It ends at
     # the release, after which nothing is read. Its operating point, of the disabled macro,
     # gets plain Newton and gmin stepping, which find it in a third of the iterations of
-    # source stepping when they do. A trtol of 15 saves a sixth of the iterations after it
-    # and moves the release by 0.2 %; 40, or 20 with an abstol of 10 pA, stalled the run.
-    add(f"alter vstep dc = {fit}")
-    add(f"stop when v(armed) < {vdd / 2:g}")
+    # source stepping when they do. It keeps ngspice's trtol: 15 stalled the release
+    # (timestep too small) in two of fifteen mismatch samples.
+    add(f"alter rstep = {fit + 1}")
+    # holdb is low from the start until the release, and reaches 90 % about 1.6 us after
+    # hold has crossed half the supply.
+    add(f"stop when v(xdut.xloop.holdb) > {0.9 * vdd:g}")
     add("tran 2u 400u")
     add("delete all")
     add("wrdata release.txt " + " ".join(RELEASE_COLUMNS))
     add("option noopiter gminsteps=0")
 
-    # WALK
-    add(f"dc vstep 0 {walk.last} 1")
-    add("wrdata walk.txt " + " ".join(SWEEP_COLUMNS))
-
     # ADMITTANCES AT F0
-    # y22 comes from the second run with both nodes driven (vo2 a quarter period ahead),
-    # less y21 from the first, because x takes no current from vm, the only change. The
-    # preamplifier's gain is taken against its own input, vo1 - vm, because the forced vo1
-    # also carries what vcmq picks up from vo1 and vo2.
-    add(f"alter vstep dc = {fit}")
+    # They come before the walk, because the walk's first point takes a Newton run from
+    # where the analysis before it ended, which after the transient left NaN on every node
+    # of an ss sample. y22 comes from the second run with both nodes driven (vo2 a quarter
+    # period ahead), less y21 from the first, because x takes no current from vm, the only
+    # change. The preamplifier's gain is taken against its own input, vo1 - vm, because the
+    # forced vo1 also carries what vcmq picks up from vo1 and vo2.
     add("alter @vd1[acmag] = 1")
     add(f"ac lin 1 {F0:g} {F0:g}")
     for name, expression in [("y11", "i(vsvo1)"), ("y21", "i(vsvo2)")]:
@@ -383,7 +382,7 @@ def _control(walk, vdd):
         add(f"let {name}_im = imag({expression})")
         add(f"echo {name}_re = $&{name}_re")
         add(f"echo {name}_im = $&{name}_im")
-    add(f"alter vstep dc = {held}")
+    add(f"alter rstep = {held + 1}")
     add("alter @vd2[acmag] = 1")
     add("alter @vd2[acphase] = 90")
     add(f"ac lin 1 {F0:g} {F0:g}")
@@ -393,6 +392,10 @@ def _control(walk, vdd):
     add("echo i22_im = $&i22_im")
     add("let pre_gain = abs(v(xdut.xloop.o) / (v(vo1) - v(vm)))")
     add("echo pre_gain = $&pre_gain")
+
+    # WALK
+    add(f"dc rstep 1 {walk.last + 1} 1")
+    add("wrdata walk.txt " + " ".join(SWEEP_COLUMNS))
     return "\n".join(lines)
 
 
@@ -402,9 +405,8 @@ def probe_deck(env, header, vdd):
     fields = {name: walk.pwl(name) for name in STIMULI[6:]}
     deck = ["* cirquad block runs for the model", header, f".include {env['SIGNOFF_NETLIST']}"]
     deck += probe_levels(env)
-    deck.append(PROBE.format(vdd="{vdd}", vdd_value=f"{vdd:g}", enable=f"{T_ENABLE:g}",
-                             enable_high=f"{T_ENABLE + 10e-9:g}", bits=bits, gain=f"{GATE_GAIN:g}",
-                             control=_control(walk, vdd), **fields))
+    deck.append(PROBE.format(vdd="{vdd}", enable=f"{T_ENABLE:g}", enable_high=f"{T_ENABLE + 10e-9:g}",
+                             bits=bits, gain=f"{GATE_GAIN:g}", control=_control(walk, vdd), **fields))
     return "\n".join(deck)
 
 
@@ -554,10 +556,10 @@ def fit_window(v, i):
 def read_walk(path, columns, walk):
     """A sweep of the walk, as a dict of arrays with the step index under 'step'."""
     try:
-        table = load_wrdata(path, columns, scale="v-sweep")
+        table = load_wrdata(path, columns, scale="res-sweep")
     except MeasurementError as error:
         raise ModelError(str(error)) from None
-    steps = table.pop("v-sweep")
+    steps = table.pop("res-sweep") - 1
     index = np.rint(steps).astype(int)
     if np.any(np.abs(steps - index) > 1e-6) or np.any(np.diff(index) != 1):
         raise ModelError(f"{path}: the steps are not consecutive integers")

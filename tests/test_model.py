@@ -233,14 +233,14 @@ def test_probe_deck_names_every_stimulus(tmp_path):
     deck = model.probe_deck({"SIGNOFF_NETLIST": str(netlist)}, "* header", 1.2)
     assert "{" not in deck.split(".control")[0].replace("{vdd}", "")
     assert deck.count("pwl(v(place)") == len(model.STIMULI)
-    assert f"dc vstep 0 {model.walk_plan(1.2).last} 1" in deck
+    assert f"dc rstep 1 {model.walk_plan(1.2).last + 1} 1" in deck
 
 
 # WALK RECORDS
 
 def write_walk(path, steps, columns):
-    rows = [" v-sweep " + " ".join(columns)]
-    rows += [f" {step:.8e} " + " ".join(f"{10 * step + k:.6e}" for k in range(len(columns))) for step in steps]
+    rows = [" res-sweep " + " ".join(columns)]
+    rows += [f" {step + 1:.8e} " + " ".join(f"{10 * step + k:.6e}" for k in range(len(columns))) for step in steps]
     path.write_text("\n".join(rows) + "\n")
 
 
