@@ -127,8 +127,9 @@ Rrelo enrel 0 1e12
 * Every operating point of the enabled macro fails plain Newton and gmin stepping and is
 * found by source stepping, so both are skipped after the start sequence. Source stepping
 * itself failed on singular nodes for some samples until every node got 1e12 ohm to ground,
-* 1 pA a volt against the nA currents measured here.
-.option method=gear reltol=1e-4 itl1=100 rshunt=1e12
+* 1 pA a volt against the nA currents measured here, and put NaN on every node of an ss
+* sample until Newton steps of more than 10 V were damped (nodedamping).
+.option method=gear reltol=1e-4 itl1=100 rshunt=1e12 nodedamping
 .control
 set num_threads=1
 set wr_singlescale
