@@ -21,10 +21,10 @@ DESIGN = {
     "tf": 10e6 * 2e-12,
     "tm": 20e6 * 3e-12,
     "ch": 3.01e-12,
-    "rz": 30e6,
-    "cp": 0.5e-12,
-    "cint": 10e-12,
-    "ito": 17e-9,
+    "rz": 15e6,
+    "cp": 1e-12,
+    "cint": 15e-12,
+    "ito": 34e-9,
     "hold_sink": 20.0,
 }
 
@@ -395,6 +395,10 @@ def _control(walk, vdd):
     add("echo pre_gain = $&pre_gain")
 
     # WALK
+    # Its first point starts from the second admittance run's state. Since the OTA and the
+    # preamplifier got their cascodes and larger tails, source stepping alone fails there at
+    # tt and ss_cold, and gmin stepping finds it.
+    add("option gminsteps=10")
     add(f"dc rstep 1 {walk.last + 1} 1")
     add("wrdata walk.txt " + " ".join(SWEEP_COLUMNS))
     return "\n".join(lines)
@@ -707,7 +711,15 @@ def extract(folder, temp, vdd):
     # OTA BALANCE
     o = part("ota")
     tap = o["v(xdut.xloop.rhi)"] - o["v(xdut.xloop.rlo)"]
-    p["ktap"] = (at["v(xdut.xloop.rhi)"] - at["v(xdut.xloop.rlo)"]) / at["v(aref)"]
+    # The tap difference is a share of aref less a PTAT part, read at aref's two levels.
+    raised = part("h2")
+    tap_at = at["v(xdut.xloop.rhi)"] - at["v(xdut.xloop.rlo)"]
+    tap_raised = float(np.median(raised["v(xdut.xloop.rhi)"] - raised["v(xdut.xloop.rlo)"]))
+    aref_raised = float(np.median(raised["v(aref)"]))
+    if abs(aref_raised - at["v(aref)"]) < 0.1:
+        raise ModelError(f"aref did not move between the tap readings ({at['v(aref)']:.3g} and {aref_raised:.3g} V)")
+    p["ktap"] = (tap_raised - tap_at) / (aref_raised - at["v(aref)"])
+    p["vtap"] = p["ktap"] * at["v(aref)"] - tap_at
     p["voff"] = crossing(o["v(h1)"] - o["v(h2)"] - tap, o["i(vfint)"] - np.median(o["i(vfint)"][[0, -1]]))
 
     # IBC WINDOW, per unit of IBA IBB

@@ -80,12 +80,13 @@ module cirquad(vdd, vss, en, ibias, aref, t0, t1, t2, t3, t4, t5, vo1, vo2, io1,
 
     // PI INTEGRATOR
     parameter real ktap = 0.0613;         // tap difference over aref
+    parameter real vtap = 0.0;            // PTAT part taken off the tap difference
     parameter real voff = 0.0;            // balance offset of the OTA, referred to h1 - h2
     parameter real gmo = 2.5e-7;          // first-stage transconductance
-    parameter real ito = 17e-9;           // first-stage tail, its output limit
-    parameter real rz = 30e6;
-    parameter real cp = 0.5e-12;
-    parameter real cint = 10e-12;
+    parameter real ito = 34e-9;           // first-stage tail, its output limit
+    parameter real rz = 15e6;
+    parameter real cp = 1e-12;
+    parameter real cint = 15e-12;
 
     // IBC WINDOW ON THE DAMPING REPLICA, at the product iab0 of IBA and IBB
     parameter real iab0 = 6.6e-14;
@@ -170,7 +171,7 @@ module cirquad(vdd, vss, en, ibias, aref, t0, t1, t2, t3, t4, t5, vo1, vo2, io1,
 
         // PI INTEGRATOR
         no = ito / (2.0 * ut * gmo);
-        i1 = ens * (1.0 - hold) * ito * tanh((V(h1, h2) - ktap * V(aref, vss) - voff) / (2.0 * no * ut));
+        i1 = ens * (1.0 - hold) * ito * tanh((V(h1, h2) - ktap * V(aref, vss) + vtap - voff) / (2.0 * no * ut));
         I(int, vss) <+ -i1;
         I(int, ci) <+ V(int, ci) / rz + ddt(cp * V(int, ci));
         I(ci, vss) <+ ddt(cint * V(ci, vss));
