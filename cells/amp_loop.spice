@@ -27,10 +27,13 @@ XCH1 h1 vss cap_cmim w=44u l=44u $ 3 pF hold, follower pole well below 50 kHz
 XCH2 h2 vss cap_cmim w=44u l=44u
 * During the hold the sinks are raised twentyfold, so the hold capacitors come down from
 * vdd to the followers' level within the hold.
-XMSH1 h1 hold sh1 vss sg13_lv_nmos w=1u l=0.5u ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMSC1 sh1 ibl vss vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ 100 nA
-XMSH2 h2 hold sh2 vss sg13_lv_nmos w=1u l=0.5u ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMSC2 sh2 ibl vss vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+* The raised sinks are switched at their gates. A series switch on h1 and h2 leaked into
+* them at ff_hot and, being small and short, differently in each: it set most of the
+* amplitude's spread there.
+XMSC1 h1 gsh vss vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ 100 nA during the hold
+XMSC2 h2 gsh vss vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XMSG gsh hold ibl vss sg13_lv_nmos w=1u l=0.5u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ bias gate during the hold
+XMSO gsh holdb vss vss sg13_lv_nmos w=0.5u l=0.5u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ gate grounded after it
 
 * REFERENCE STRING
 * The reading falls with UT at a given amplitude, so a copy of the preamplifier's reference
