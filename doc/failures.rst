@@ -630,3 +630,44 @@ The first version of ``benches/release_stall.py`` matched "timestep too
 small" with its case, but ngspice writes "Timestep", so the 7 stalls of a
 check run with the old 1 pF load on hs were counted as failed runs. The
 match is now case-insensitive; the check gives 7 of 144.
+
+Amplitude spread at ff_hot from the hold sinks' switches
+--------------------------------------------------------
+The first mismatch record (``make records-mismatch``, 30 seeds) gave an
+amplitude sigma of 3.08 mV (9.7 %) at ff, 70 C, 1.08 V, one seed at 41.4 mV,
+against 1.24 mV at tt and 1.36 mV at ss_cold. The loop was run alone in a
+lock bench (the detector bench's lock step, 20 samples, seed 2001, ff, 70 C,
+1.08 V) on copies of the cells with the mismatch of one device group switched
+off (mm_ok=0):
+
+.. list-table::
+   :header-rows: 1
+
+   * - mismatch off in
+     - amplitude sigma
+   * - nothing
+     - 2.19 mV
+   * - the preamplifier
+     - 2.00
+   * - the OTA
+     - 2.04
+   * - the tap string and its PTAT copies
+     - 2.05
+   * - the bias line and vo1's mean filter
+     - 1.84
+   * - the followers, their sinks and the raised hold sinks
+     - 1.27
+   * - the followers alone
+     - 2.59
+   * - the sinks alone
+     - 2.77
+   * - the raised hold sinks and their switches alone
+     - 1.24
+
+With 20 samples a sigma is known to about 16 %, so only the last group
+stands out. After the release the raised sinks were cut by a 1/0.5 um NMOS in
+series with h1 and h2, which still leaked into the hold nodes at ff_hot with
+0.4 V across it, and by a different amount in each, against sinks of 5 to
+8 nA. Fix: the raised sinks hang on h1 and h2 directly and are switched at
+their common gate (ibl during the hold, vss after it), so an off sink is a
+2/4 um device at Vgs = 0. The same lock bench then gave 1.19 mV.

@@ -1,6 +1,6 @@
 # cirquad
 
-cirquad is a 50 kHz quadrature sine oscillator hard macro for IHP SG13G2. It supplies the excitation and the I/Q reference for bioimpedance measurement in a wearable chip, from a 1.2 V rail on about 5.5 uA at typical (`signoff run`, extracted core). The core is a single voltage differencing gain amplifier (VDGA) in the canonic quadrature oscillator with grounded passives only: one rhigh resistor R1 and two 10 pF cap_cmim capacitors. The frequency is set by sqrt(gmA gmB / C1 C2), so a PTAT bias keeps it flat over temperature and R1 only sets the damping that FCS-C cancels. A 6-bit trim DAC scales the bias of FCS-A and FCS-B together, and an amplitude loop holds vo1 at 30 mV peak.
+cirquad is a 50 kHz quadrature sine oscillator hard macro for IHP SG13G2. It supplies the excitation and the I/Q reference for bioimpedance measurement in a wearable chip, from a 1.2 V rail on about 5.7 uA at typical (`signoff run`, extracted core). The core is a single voltage differencing gain amplifier (VDGA) in the canonic quadrature oscillator with grounded passives only: one rhigh resistor R1 and two 10 pF cap_cmim capacitors. The frequency is set by sqrt(gmA gmB / C1 C2), so a PTAT bias keeps it flat over temperature and R1 only sets the damping that FCS-C cancels. A 6-bit trim DAC scales the bias of FCS-A and FCS-B together, and an amplitude loop holds vo1 at 30 mV peak.
 
 The core (the VDGA with R1, C1 and C2) is drawn, DRC and LVS clean, and the oscillator's sign-off runs on its extracted netlist with the other blocks as schematics. A Verilog-A model of the whole macro (model/cirquad.va, compiled by OpenVAF) takes its parameters from block runs of the same netlists at each corner and for each mismatch sample; it is held to the transistors' frequency and carries the production trim across mismatch and the long records (doc/model_records.rst). signoff/pending lists every open item with its reason.
 
@@ -36,7 +36,7 @@ The drawn core, 266.7 x 243.4 um (64921 um2): C1 and C2 as four 5 pF MIM devices
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
 | en | input | CMOS level; high runs the macro, low parks every node and gates every bias; the amplitude loop holds its start state for about 80 us after en rises |
-| ibias | input | PTAT reference current, 100 nA at 27 C, sunk by the macro |
+| ibias | input | PTAT reference current, 100 nA at 27 C, sunk by the macro; the pin is held about 0.25 V below vdd (0.22 to 0.28 V over the corners), so the source's own output conductance adds no supply sensitivity |
 | aref | input | amplitude reference, 0.6 V for 30 mV peak |
 | t0..t5 | input | trim code, CMOS levels, t0 the LSB; IBA = IBB = Iu (64 + code) |
 | vo1, vo2 | output | voltage outputs in quadrature (vo2 lags vo1 by 90 degrees), high impedance, trimmed with 0.5 pF each |
@@ -81,11 +81,25 @@ Rows judged on both netlists: the core's own phase (core_phase) is 90.38, 90.59 
 
 In the clean-clone CI run of 2026-12-25 signoff/cirquad.toml, signoff/core.toml and signoff/crossings.toml each ended SIGNOFF PASS. signoff/pending still lists two of the project's own items, which no sign-off check covers: the design review's SR4 (IBC moves by more than 2 % just after the release, three attempts recorded, best figure 5.84 %) and a find in the kit's DRC deck.
 
+## Margins
+
+The specification's limits hold with room over every supply and temperature point, not just at the three corners. The plan sets design targets inside them; each is reported here with the run that made it, on the extracted core with the other blocks as schematics.
+
+| target | plan | result | run |
+|---|---|---|---|
+| drift at every corner's four points (0 and 70 C, 1.08 and 1.32 V), no mismatch | within 3 % | -2.69 to +1.23 % (worst at ff, 70 C, 1.08 V) | osc bench at every point, `signoff sim signoff/cirquad.toml osc --corner tt,ss_cold,ff_hot --samples 0`, 2026-12-25 |
+| amplitude at the same points | 30 mV within 10 % | 28.5 to 32.1 mV | the same runs |
+| frequency per volt of supply, 0, 27 and 70 C at each corner | at most 5 %/V | 5.9 to 9.6 %/V, not met (from 15.5 to 20.3 %/V) | `make supply` |
+| amplitude sigma over 30 seeds at each corner's worst point | at most 5 % | MISMATCH_SIGMA | `make records-mismatch` |
+| every seed inside the limits, mean inside them by three sigma | | MISMATCH_VERDICT | `make records-mismatch` |
+
+The supply bench (benches/supply_sweep.py) runs the macro at a fixed code at 1.08, 1.2 and 1.32 V and prints IBA, IBB, the FCS tails, IBC, vcmq and the frequency per volt, so that the block that moves first is named before anything is resized. It found the bias source's 100 Mohm acting on a pin at a fixed level, the vcmq stack and the preamplifier's reference following vdd through DIBL, and the DAC's weights; the pin is now held a fixed drop below vdd and those branches are cascoded (doc/failures.rst, 'Frequency followed the supply at 18 %/V'). What is left, mostly FCS-B's short PMOS copies, FCS-A's output mirror and the amplitude's own supply slope, keeps the supply sensitivity above its 5 %/V target after three recorded steps; it is listed in signoff/pending. A PTAT part in the loop's tap difference centres the amplitude over temperature, and a degenerated DAC line gives the frequency the small positive slope that the weak-inversion pairs lack.
+
 The trim procedure, the supply current by block, the area, the plots of the sign-off run and the design figures of the block benches (`make blocks`, not bound by the limits) are in the cirquad datasheet (doc/datasheet.rst). The crossings of the specification's ranges that the three corners leave out are recorded in doc/crossings.rst.
 
 ## Using the project
 
-Tools: ngspice 45 with the IHP SG13G2 PDK under $PDK_ROOT (PDK=ihp-sg13g2), OpenVAF for the model, Python 3.11 with numpy, pytest, gdstk and the klayout module (matplotlib for the plots), KLayout, Magic and Netgen for the core's checks, GNU make, and `signoff`, the sign-off command that judges every limit. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+Tools: ngspice 45 with the IHP SG13G2 PDK under $PDK_ROOT (PDK=ihp-sg13g2), OpenVAF for the model, Python 3.11, KLayout, Magic and Netgen for the core's checks, GNU make, and `signoff`, the sign-off command that judges every limit. The Python packages that the project imports (numpy, gdstk, klayout, matplotlib, pytest) are pinned in requirements.txt; `make deps` installs them, and every target that runs Python depends on it, so on a fresh machine with the kit and the EDA tools the two commands below do all the set-up. Both were run from a clone in a new Python 3.11 venv with an empty HOME (2026-12-25). Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Simulate the oscillator at typical and write its plots. This is the main job: one osc run at the nominal point of tt (27 C, 1.2 V, no mismatch sample), on the extracted core with the other blocks as schematics, and plots of vo1 and vo2, of the spectrum of vo1 and of the start-up envelope in build/sim:
 
@@ -99,7 +113,7 @@ Draw the core, compile the model, run the tests and run the sign-off of every co
 
     make check
 
-Other targets: `make model` compiles model/cirquad.va into build/model/cirquad.osdi, `make records` runs the long records on the model (the trim over 200 mismatch samples a corner, frequency against every code, a 2000-cycle spectrum and amplitude against aref) and writes their tables into doc/model_records.rst and their plots into doc/, `make layout` draws the core into build/gds/core.gds and its picture, `make plots` writes the datasheet's plots into doc/ from the osc runs of the last sign-off of signoff/cirquad.toml, `make gmid` rewrites the gm/ID tables in cirquad/gmid/ from ngspice sweeps at the three corners, `make blocks` runs each block bench at each corner, and `make crossings` runs the shortest bench of each block and the oscillator at the eight crossings.
+Other targets: `make model` compiles model/cirquad.va into build/model/cirquad.osdi, `make records` runs the long records on the model (the trim over 200 mismatch samples a corner, frequency against every code, a 2000-cycle spectrum and amplitude against aref) and writes their tables into doc/model_records.rst and their plots into doc/, `make layout` draws the core into build/gds/core.gds and its picture, `make plots` writes the datasheet's plots into doc/ from the osc runs of the last sign-off of signoff/cirquad.toml, `make gmid` rewrites the gm/ID tables in cirquad/gmid/ from ngspice sweeps at the three corners, `make blocks` runs each block bench at each corner, and `make crossings` runs the shortest bench of each block and the oscillator at the eight crossings. `make supply` runs the supply bench at 0, 27 and 70 C at each corner into build/supply. `make records-mismatch` runs the osc bench on transistors (extracted core, other blocks schematic) over 30 fixed mismatch seeds (`--seed 1001`) at each corner's worst point for amplitude and drift (tt 27 C 1.2 V, ss_cold 0 C 1.32 V, ff_hot 70 C 1.08 V) and writes the statistics into the datasheet with doc/mismatch_record.png; MISMATCH_CORNERS and MISMATCH_SEEDS narrow it.
 
 CPU: `make sim` took 2 min of CPU for its one osc run, with the PCells of the layout already built (2026-12-25). One osc point (the trim's two runs at 27 C and 1.2 V, then the run from the enable edge with the aref step) took 105 s of one core with the core as a schematic and 151 s with the extracted core (benches/osc.py run alone at tt under /usr/bin/time, 2026-12-25, while other runs shared the machine). The model bench's block runs take 92 to 97 s a corner and a model run 0.15 to 0.25 s, against 50 to 59 s for the same run on transistors (sign-off run in CI). The whole of .ci/run took 27 min 49 s of wall time (181 min of CPU) on 8 cores in a clean clone with an empty HOME (2026-12-25); signoff/cirquad.toml took 19 min of it for its rows and 5.5 min for its two planted faults.
 
@@ -110,8 +124,9 @@ CPU: `make sim` took 2 min of CPU for its one osc run, with the PCells of the la
 | cells/ | one SPICE subcircuit a file: fcs_a, fcs_bc, core (with the drawn core's device list), trim_dac, preamp, pi_ota, replica, release, amp_loop, cirquad |
 | layout/ | core.py (the drawn core, kit PCells placed and wired with gdstk), pcell.py (one PCell a KLayout run), plot.py (the picture), rules.py (LU.b and wide-metal spacing measured on the GDS), area.py (area estimate of the blocks not drawn yet) |
 | model/ | cirquad.va, the Verilog-A model of the macro |
-| benches/ | osc, restart, clamp, load, trim_range, vcm, model and trim_model (command benches); codes, spectrum and aref_sweep (the model's records); resonator, ota, fcs, dac, detector, preamp_ref, vcmq (decks); supply (supply current by block, run outside the configurations) |
-| cirquad/ | trim procedure, measurements, the model's block runs and fits, loop-gain and netlist helpers, gm/ID sweep, results table, the osc plots and the records' tables and plots |
+| benches/ | osc, restart, clamp, load, trim_range, vcm, supply_sweep, model and trim_model (command benches); codes, spectrum and aref_sweep (the model's records); resonator, ota, fcs, dac, detector, preamp_ref, vcmq (decks); supply (supply current by block) and release_stall (the release's stall count over moved enable edges), run outside the configurations |
+| cirquad/ | trim procedure, measurements, the model's block runs and fits, loop-gain and netlist helpers, gm/ID sweep, results table, the osc plots, the records' tables and plots, and the mismatch record's statistics (mismatch.py) |
+| requirements.txt | the pinned Python packages |
 | tests/ | pytest tests, with their own inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the configurations (cirquad.toml, the oscillator; core.toml, the drawn core; crossings.toml, the crossings of the ranges), the copies of the locked limits, and the pending list |
 | doc/ | datasheet, model records, design review table, design failures, crossings, plots |
