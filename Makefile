@@ -1,4 +1,4 @@
-.PHONY: deps gmid test model sim plots check blocks layout crossings records records-trim records-codes records-spectrum records-aref records-mismatch supply
+.PHONY: deps gmid test model sim plots check blocks layout crossings records records-trim records-codes records-spectrum records-aref records-mismatch supply-sweep
 
 # Python packages that the project imports, pinned; every target that runs Python depends on them
 PIP = python3 -m pip install --quiet --disable-pip-version-check
@@ -52,9 +52,9 @@ blocks: layout
 	done; done
 
 # bias lines and frequency against the supply at 0, 27 and 70 C at each corner, design figures only
-supply: layout
+supply-sweep: layout
 	signoff sim signoff/cirquad.toml supply_sweep --corner tt,ss_cold,ff_hot --at temp=0,27,70 -j $(RECORD_JOBS) \
-		--out build/supply
+		--out build/supply_sweep
 
 # drawn core for signoff/core.toml, and its picture (committed as a generated file)
 layout: deps

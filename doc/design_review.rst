@@ -231,7 +231,7 @@ signoff/core.toml`` (extracted).
        +1.23 % and amplitude 28.5 to 32.1 mV over every corner's four points;
        supply sensitivity 5.9 to 9.6 %/V against the 5 %/V target, listed in
        signoff/pending.
-     - ``make supply``; osc ``drift_pct`` and ``amp_mv`` at every point;
+     - ``make supply-sweep``; osc ``drift_pct`` and ``amp_mv`` at every point;
        ``make records-mismatch`` (30 seeds at each corner's worst point, in
        the datasheet)
    * - T2

@@ -433,7 +433,7 @@ extracted core with the other blocks as schematics) named four causes at tt,
 Fixes: the pin is now the source of a common-gate PMOS whose gate sits 0.22 V
 below a matched diode, so it stays about 0.25 V below vdd; MV2 and MB got
 cascodes; IBA and IBB leave the DAC through cascodes two diodes below vdd.
-Three steps were measured at tt, 27 C (``make supply`` and single runs of the
+Three steps were measured at tt, 27 C (``make supply-sweep`` and single runs of the
 same bench):
 
 .. list-table::
@@ -461,7 +461,7 @@ same bench):
      - -22.3
 
 The design target of 5 %/V is not met: the final design gives 5.9 to 9.6 %/V
-over the nine corner and temperature points (``make supply``, 2026-12-25). The
+over the nine corner and temperature points (``make supply-sweep``, 2026-12-25). The
 rest is in the core itself. A run with fcs_bc on its own fixed 1.2 V supply
 (schematic core, tt) cut the frequency's move from 2.14 % to 1.09 % over
 1.08 to 1.32 V, and one with fcs_a on it to 1.69 %. The PMOS copies of FCS-B

@@ -89,7 +89,7 @@ The specification's limits hold with room over every supply and temperature poin
 |---|---|---|---|
 | drift at every corner's four points (0 and 70 C, 1.08 and 1.32 V), no mismatch | within 3 % | -2.69 to +1.23 % (worst at ff, 70 C, 1.08 V) | osc bench at every point, `signoff sim signoff/cirquad.toml osc --corner tt,ss_cold,ff_hot --samples 0`, 2026-12-25 |
 | amplitude at the same points | 30 mV within 10 % | 28.5 to 32.1 mV | the same runs |
-| frequency per volt of supply, 0, 27 and 70 C at each corner | at most 5 %/V | 5.9 to 9.6 %/V, not met (from 15.5 to 20.3 %/V) | `make supply` |
+| frequency per volt of supply, 0, 27 and 70 C at each corner | at most 5 %/V | 5.9 to 9.6 %/V, not met (from 15.5 to 20.3 %/V) | `make supply-sweep` |
 | amplitude sigma over 30 seeds at each corner's worst point | at most 5 % | 1.21 mV (4.1 %) at tt, 1.35 mV (4.6 %) at ss_cold, 1.51 mV (4.7 %) at ff_hot | `make records-mismatch` |
 | every seed inside the limits, mean inside them by three sigma | | met at every corner: amplitude 26.8 to 36.9 mV, drift +0.62 to +2.00 % (ss_cold, 0 C, 1.32 V) and -3.81 to -1.61 % (ff_hot, 70 C, 1.08 V); the datasheet has the table and doc/mismatch_record.png | `make records-mismatch` |
 
@@ -113,7 +113,7 @@ Draw the core, compile the model, run the tests and run the sign-off of every co
 
     make check
 
-Other targets: `make model` compiles model/cirquad.va into build/model/cirquad.osdi, `make records` runs the long records on the model (the trim over 200 mismatch samples a corner, frequency against every code, a 2000-cycle spectrum and amplitude against aref) and writes their tables into doc/model_records.rst and their plots into doc/, `make layout` draws the core into build/gds/core.gds and its picture, `make plots` writes the datasheet's plots into doc/ from the osc runs of the last sign-off of signoff/cirquad.toml, `make gmid` rewrites the gm/ID tables in cirquad/gmid/ from ngspice sweeps at the three corners, `make blocks` runs each block bench at each corner, and `make crossings` runs the shortest bench of each block and the oscillator at the eight crossings. `make supply` runs the supply bench at 0, 27 and 70 C at each corner into build/supply. `make records-mismatch` runs the osc bench on transistors (extracted core, other blocks schematic) over 30 fixed mismatch seeds (`--seed 1001`) at each corner's worst point for amplitude and drift (tt 27 C 1.2 V, ss_cold 0 C 1.32 V, ff_hot 70 C 1.08 V) and writes the statistics into the datasheet with doc/mismatch_record.png; MISMATCH_CORNERS and MISMATCH_SEEDS narrow it.
+Other targets: `make model` compiles model/cirquad.va into build/model/cirquad.osdi, `make records` runs the long records on the model (the trim over 200 mismatch samples a corner, frequency against every code, a 2000-cycle spectrum and amplitude against aref) and writes their tables into doc/model_records.rst and their plots into doc/, `make layout` draws the core into build/gds/core.gds and its picture, `make plots` writes the datasheet's plots into doc/ from the osc runs of the last sign-off of signoff/cirquad.toml, `make gmid` rewrites the gm/ID tables in cirquad/gmid/ from ngspice sweeps at the three corners, `make blocks` runs each block bench at each corner, and `make crossings` runs the shortest bench of each block and the oscillator at the eight crossings. `make supply-sweep` runs the supply bench at 0, 27 and 70 C at each corner into build/supply_sweep. `make records-mismatch` runs the osc bench on transistors (extracted core, other blocks schematic) over 30 fixed mismatch seeds (`--seed 1001`) at each corner's worst point for amplitude and drift (tt 27 C 1.2 V, ss_cold 0 C 1.32 V, ff_hot 70 C 1.08 V) and writes the statistics into the datasheet with doc/mismatch_record.png; MISMATCH_CORNERS and MISMATCH_SEEDS narrow it.
 
 CPU: `make sim` took 2 min of CPU for its one osc run, with the PCells of the layout already built (2026-12-25). One osc point (the trim's two runs at 27 C and 1.2 V, then the run from the enable edge with the aref step) took 105 s of one core with the core as a schematic and 151 s with the extracted core (benches/osc.py run alone at tt under /usr/bin/time, 2026-12-25, while other runs shared the machine). The model bench's block runs take 92 to 97 s a corner and a model run 0.15 to 0.25 s, against 50 to 59 s for the same run on transistors (sign-off run in CI). The whole of .ci/run took 27 min 49 s of wall time (181 min of CPU) on 8 cores in a clean clone with an empty HOME (2026-12-25); signoff/cirquad.toml took 19 min of it for its rows and 5.5 min for its two planted faults.
 
