@@ -229,7 +229,7 @@ signoff/core.toml`` (extracted).
        DAC line is degenerated for the frequency's temperature slope, and a
        PTAT part in the tap difference centres the amplitude. Drift -2.69 to
        +1.23 % and amplitude 28.5 to 32.1 mV over every corner's four points;
-       supply sensitivity 5.9 to 9.6 %/V against the 5 %/V target, listed in
+       supply sensitivity 6.0 to 9.6 %/V against the 5 %/V target, listed in
        signoff/pending.
      - ``make supply-sweep``; osc ``drift_pct`` and ``amp_mv`` at every point;
        ``make records-mismatch`` (30 seeds at each corner's worst point, in

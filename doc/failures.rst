@@ -460,7 +460,7 @@ same bench):
      - 0.8
      - -22.3
 
-The design target of 5 %/V is not met: the final design gives 5.9 to 9.6 %/V
+The design target of 5 %/V is not met: the final design gives 6.0 to 9.6 %/V
 over the nine corner and temperature points (``make supply-sweep``, 2026-12-25). The
 rest is in the core itself. A run with fcs_bc on its own fixed 1.2 V supply
 (schematic core, tt) cut the frequency's move from 2.14 % to 1.09 % over
@@ -671,3 +671,42 @@ series with h1 and h2, which still leaked into the hold nodes at ff_hot with
 8 nA. Fix: the raised sinks hang on h1 and h2 directly and are switched at
 their common gate (ibl during the hold, vss after it), so an off sink is a
 2/4 um device at Vgs = 0. The same lock bench then gave 1.19 mV.
+
+Model block runs in one walk
+----------------------------
+The block runs took 92 to 97 s a corner, 1.6 times the transistor run of the
+model bench (the design review's T5). Timed at tt, nearly all of it was 31
+operating points of the enabled macro (0.55 to 0.68 s each, about 870 Newton
+iterations, 500 of them plain Newton that always failed) and the start-up
+transient. The runs are now one DC sweep of a stepped resistor that walks
+the trim bits, the forced resonator nodes and the loop's forcings from state
+to state, after a start-up transient that stops at the release and two AC
+runs. The section 'Model block runs stalled on operating points' above
+describes the separate operating points that this replaced. Traps met on the
+way, each fixed in cirquad/model.py:
+
+- Source stepping scaled the step source itself and so walked through the
+  plan; every level is now scaled by a 1 V source instead.
+- IBA jumps within 5 to 30 mV of a bit line's level, so bits only rise, one at
+  a time, in fine steps across the switch window; two-bit swaps and
+  multi-bit falls failed.
+- The OTA's first stage turns over where h1 - h2 meets the tap difference, so
+  aref is raised to 1.5 V during the follower sweeps and the balance is
+  approached from above; this also gives the tap at two aref levels, from
+  which the model takes the PTAT part apart.
+- Hold nodes move in 5 mV steps, and int is first held where it rests before
+  it is moved.
+- vcmq carries 2 % of vo1 at f0, so vm is held to a filtered copy of it and
+  the preamplifier's gain is taken against vo1 - vm.
+- At ss_cold sample 4 NaN came from four places (a Jacobian entry from the
+  walk position, the first Newton run after the transient, a behavioural
+  source reading hold, source stepping at an AC operating point); fixed by
+  the swept resistor, the ACs before the walk, a stop on holdb and
+  ``nodedamping``.
+- Looser transient tolerances and coarser follower or IBC grids stalled or
+  moved figures, and were left.
+
+On the circuits of the margins work the walk's first points failed at tt and
+ss_cold (source stepping and the transient operating point both failed);
+gmin stepping before the walk fixed tt (see 'Model block runs on the margins
+circuits').

@@ -89,7 +89,7 @@ The specification's limits hold with room over every supply and temperature poin
 |---|---|---|---|
 | drift at every corner's four points (0 and 70 C, 1.08 and 1.32 V), no mismatch | within 3 % | -2.69 to +1.23 % (worst at ff, 70 C, 1.08 V) | osc bench at every point, `signoff sim signoff/cirquad.toml osc --corner tt,ss_cold,ff_hot --samples 0`, 2026-12-25 |
 | amplitude at the same points | 30 mV within 10 % | 28.5 to 32.1 mV | the same runs |
-| frequency per volt of supply, 0, 27 and 70 C at each corner | at most 5 %/V | 5.9 to 9.6 %/V, not met (from 15.5 to 20.3 %/V) | `make supply-sweep` |
+| frequency per volt of supply, 0, 27 and 70 C at each corner | at most 5 %/V | 6.0 to 9.6 %/V, not met (from 15.5 to 20.3 %/V) | `make supply-sweep` |
 | amplitude sigma over 30 seeds at each corner's worst point | at most 5 % | 1.21 mV (4.1 %) at tt, 1.35 mV (4.6 %) at ss_cold, 1.51 mV (4.7 %) at ff_hot | `make records-mismatch` |
 | every seed inside the limits, mean inside them by three sigma | | met at every corner: amplitude 26.8 to 36.9 mV, drift +0.62 to +2.00 % (ss_cold, 0 C, 1.32 V) and -3.81 to -1.61 % (ff_hot, 70 C, 1.08 V); the datasheet has the table and doc/mismatch_record.png | `make records-mismatch` |
 
