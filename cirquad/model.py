@@ -64,7 +64,7 @@ def probe_levels(env):
 PROBE = """
 * SUPPLY, ENABLE AND REFERENCES
 Vdd vdd 0 {vdd}
-Ven en_src 0 dc {vdd} pwl(0 0 {enable} 0 {enable_high} {vdd})
+{enable}
 Ren en_src en 10k
 Cen en 0 1p
 Baref aref_src 0 V=v(norm)*{vref}
@@ -121,14 +121,17 @@ Bfh2 h2 fh2 I=exp({gh2})*(v(h2)-v(h1)-v(norm)*{oh2})
 Vfh2 fh2 0 0
 Bfint int fint I=exp({gint})*(v(int)-v(norm)*{vint})
 Vfint fint 0 0
+* b, the OTA's first-stage output, is held from the walk's first state until the OTA balance,
+* so that neither its slow slew to a rail after the release nor the first stage turning over
+* in the follower sweeps has to be followed by Newton. Nothing read before then depends on b.
+Bfb xdut.xloop.b fb I=exp({gb})*(v(xdut.xloop.b)-v(norm)*{vb})
+Vfb fb 0 0
 Rrel enrel en 1
 Rrelo enrel 0 1e12
-
-* Every operating point of the enabled macro fails plain Newton and gmin stepping and is
-* found by source stepping, so both are skipped after the start sequence. Source stepping
-* itself failed on singular nodes for some samples until every node got 1e12 ohm to ground,
-* 1 pA a volt against the nA currents measured here, and put NaN on every node of an ss
-* sample until Newton steps of more than 10 V were damped (nodedamping).
+{nodesets}
+* Every node has 1e12 ohm to ground, 1 pA a volt against the nA currents measured here,
+* because source stepping met singular nodes without it, and Newton steps above 10 V are
+* damped, without which an ss sample once ended with NaN on every node.
 .option method=gear reltol=1e-4 itl1=100 rshunt=1e12 nodedamping
 .control
 set num_threads=1
@@ -156,21 +159,23 @@ FOLLOWER_STEP = 0.005                   # and of a held hold node
 GATE_STEP = 0.002                       # vo1 with h1 held
 GATE_GAIN = 3.0                         # h2's move over vo1's, see the follower gate
 AREF_RAISED = 1.5                       # aref while the followers are swept, V
-INT_FREE = 0.15                         # where int rests with vo1 still, V
+INT_FREE = 0.15                         # int for the first sweeps, near where it rests with vo1 still, V
 INT_HELD = 0.6                          # int for the follower and OTA sweeps, V
+B_HELD = 0.4                            # b until the OTA balance, between its rails, V
 
 # A switch of the DAC passes from off to on within 5 to 30 mV of its bit line, between 0.43
-# and 0.60 V over the corners and samples, and the bias lines jump there. Newton could not follow the
-# 16 and 32 Iu weights across that in steps of 10 mV, so every bit crosses SWITCH_WINDOW in
-# fine steps, only upward and one bit a move.
+# and 0.60 V over the corners and samples, and the bias lines jump there. t5 adds half of
+# a line's current within 15 mV, and Newton failed in some samples where a step of 7.5 mV
+# moved the lines by 45 %, so every bit crosses SWITCH_WINDOW in fine steps, t5 in finer
+# ones, only upward and one bit a move.
 SWITCH_WINDOW = (0.38, 0.62)
-SWITCH_STEP = 0.0075
-SMALL_SWITCH_STEP = 0.015               # t0 to t2, whose weights move the lines little
+SWITCH_STEP = 0.005
+MSB_SWITCH_STEP = 0.0025
 BIT_STEP = 0.15                         # outside the window
 
 WALK_CODES = [0, FIT_CODE, 33, 35, 39, 47, 63]      # each adds one weight to the one before
 STIMULI = ["t0", "t1", "t2", "t3", "t4", "t5", "d1", "d2", "trk", "gvm", "gh1", "oh1", "wtap", "wgate", "gh2",
-           "oh2", "gint", "vint", "vref"]
+           "oh2", "gint", "vint", "gb", "vb", "vref"]
 
 
 class Walk:
@@ -225,12 +230,21 @@ def bit_levels(code, vdd):
 
 
 def bit_path(vdd, step):
-    """Levels of a bit line on its way up, in steps of step across the switch window."""
+    """Levels of a bit line on its way up, in steps of step across the switch window.
+
+    The steps below the window halve on the way to it, because at ff the bit's inverter
+    starts to switch below the window: after a step of 127 mV into that, Newton failed at
+    the next point of some samples, even where the next point repeated the state."""
     low, high = SWITCH_WINDOW
-    below = math.ceil(low / BIT_STEP - 1e-9)
+    levels = []
+    rise = distance = step
+    while distance < low:
+        levels.insert(0, low - distance)
+        rise = min(2 * rise, BIT_STEP)
+        distance += rise
+    levels.append(low)
     across = math.ceil((high - low) / step - 1e-9)
     above = math.ceil((vdd - high) / BIT_STEP - 1e-9)
-    levels = [low * k / below for k in range(1, below + 1)]
     levels += [low + (high - low) * k / across for k in range(1, across + 1)]
     levels += [high + (vdd - high) * k / above for k in range(1, above + 1)]
     return levels
@@ -241,9 +255,9 @@ def _set_code(walk, code, vdd):
     new = bit_levels(code, vdd)
     if any(new[bit] < state[bit] for bit in new):
         raise ModelError(f"walk: code {code} would lower a bit")
-    for index, bit in enumerate(new):
+    for bit in new:
         if new[bit] > state[bit]:
-            for level in bit_path(vdd, SWITCH_STEP if index >= 3 else SMALL_SWITCH_STEP):
+            for level in bit_path(vdd, MSB_SWITCH_STEP if bit == "t5" else SWITCH_STEP):
                 walk.to(1, **{bit: level})
 
 
@@ -258,7 +272,15 @@ def _pair_sweeps(walk, suffix, step):
 
 def walk_plan(vdd):
     walk = Walk(**bit_levels(0, vdd), d1=0.0, d2=0.0, trk=0.0, gvm=OFF, gh1=OFF, oh1=0.0, wtap=0.0, wgate=0.0,
-                gh2=OFF, oh2=0.0, gint=OFF, vint=INT_FREE, vref=AREF)
+                gh2=OFF, oh2=0.0, gint=OFF, vint=INT_FREE, gb=OFF, vb=B_HELD, vref=AREF)
+
+    # RELEASE AND START
+    # The start run passes the release at state 0, where int and b are free, because the
+    # hold sets them there. The sweep begins at state 1, where both are held: free, they
+    # drift in the OTA's high-gain region for a millisecond after the release, and Newton
+    # could not reach the operating point from a state taken 0.3 ms after it.
+    walk.to(1, gint=ON, gb=ON)
+    walk.mark("start")
 
     # CODE 0 AND THE FIT CODE
     # The operating point at the start settles a few 1e-4 away from where the walk's own
@@ -288,15 +310,14 @@ def walk_plan(vdd):
     walk.mark("held")
 
     # FOLLOWERS: each hold node swept about the other, int held
-    # aref, which feeds only the tap string, is raised meanwhile so that h1 - h2 stays
-    # below the tap difference between the sweeps. Where the two meet, the OTA's first stage
-    # turns over within a few mV, which a coarse step leaves Newton unable to follow.
-    walk.to(2 * HOLD_STEPS, gint=ON)
+    # aref, which feeds only the tap string, is raised meanwhile, which gives the tap
+    # difference at a second level. h2 is brought back to h1 before it is let go.
     walk.move(0.04, vint=INT_HELD)
     walk.move(0.1, vref=AREF_RAISED)
     walk.to(HOLD_STEPS, gh2=ON)
     walk.move(FOLLOWER_STEP, oh2=-0.12)
     walk.to(44, "h2", oh2=0.1)
+    walk.move(FOLLOWER_STEP, oh2=0.0)
     walk.to(2 * HOLD_STEPS, gh2=OFF)
     walk.to(HOLD_STEPS, gh1=ON)
     walk.move(FOLLOWER_STEP, oh1=-0.03)
@@ -322,6 +343,7 @@ def walk_plan(vdd):
     # is let go below it, where later steps leave the first stage alone.
     walk.move(0.1, vref=AREF)
     walk.to(12, wtap=1.0, oh1=0.01)
+    walk.to(3 * HOLD_STEPS, gb=OFF)
     walk.to(10, "ota", oh1=-0.01)
     walk.to(HOLD_STEPS, gh1=OFF)
 
@@ -343,92 +365,229 @@ SWEEP_COLUMNS = ["i(vsvo1)", "i(vsvo2)", "v(vo1)", "v(vo2)", "v(vcmq)", "v(xdut.
                  "i(vio1)", "i(vio2)", "i(vsiba)", "i(vsibb)", "i(vsibc)", "v(ibias)", "i(vsib)", "i(vdd)",
                  "v(xdut.xloop.rhi)", "v(xdut.xloop.rlo)", "v(aref)", "v(xdut.xloop.o)", "v(xdut.xloop.om)",
                  "v(h1)", "v(h2)", "v(int)", "i(vfh1)", "i(vfh2)", "i(vfint)"]
+# BLOCK RUNS
+# A fresh operating point of the enabled macro fails in gmin and source stepping at ss_cold.
+# ngspice then falls back on a transient from zero with every source at its value at time 0,
+# where en is low, so the admittances and the walk started from a disabled macro. The start
+# run therefore passes the enable edge and the release in a transient, settles at the walk's
+# first state and at the fit state, and writes every node at each (wrnodev). The admittance
+# and walk runs take these as node sets, hold en at vdd and allow plain Newton only, so an
+# operating point is found from them or the run fails.
+
+SETTLE_CHUNK = 100e-6                   # s
+SETTLE_CHUNKS = 30                      # at most, at each settled state
+STILL = 2e-3                            # summed move of the slow nodes over the last chunk, V
+SLOW_NODES = ["v(xdut.xloop.b)", "v(h1)", "v(h2)", "v(xdut.xloop.om)", "v(vm)"]
+T_LIMIT = 8e-3                          # the start run's transient, beyond every chunk
 RELEASE_COLUMNS = ["v(xdut.xloop.hold)", "v(int)", "i(vsibc)", "v(en)", "v(xdut.xloop.xota.rz)"]
 AC_FIGURES = ["y11_re", "y11_im", "y21_re", "y21_im", "i22_re", "i22_im", "pre_gain"]
+NEWTON_ONLY = "optran 1 0 0 0 0 0"     # plain Newton, no gmin or source stepping, no transient
+
+# After the release the upper node of the Schmitt stage's PMOS stack is held by leakage alone,
+# and Newton cycled there by some 1e-4 of its level in ss samples, so the admittance and walk
+# runs tie it to ground through 1 Gohm. No figure is read through the release cell.
+RELEASE_STACK = "xdut.xloop.xrel.p1"
+STACK_TIE = f"Rstack {RELEASE_STACK} 0 1e9\n"
 
 
-def _control(walk, vdd):
-    lines = []
-    add = lines.append
-    fit = walk.marks["fit"][0]
-    held = walk.marks["held"][0]
+def start_control(walk, vdd):
+    """The transient from the enable edge to the release, then on at the walk's first state and
+    at the fit state, each settled and written."""
+    release_state = 0
+    lines = [f"alter rstep = {release_state + 1}",
+             # holdb is low from the start until the release, and reaches 90 % about 1.6 us after
+             # hold has crossed half the supply.
+             f"stop when v(xdut.xloop.holdb) > {0.9 * vdd:g}",
+             f"tran 2u {T_LIMIT:g}",
+             "wrdata release.txt " + " ".join(RELEASE_COLUMNS)]
 
-    # START SEQUENCE
-    # It runs first, because a first operating point of the enabled macro can fail on NaN
-    # for some samples (ss, seed 2), while one taken after a transient converges. It ends at
-    # the release, after which nothing is read. Its operating point, of the disabled macro,
-    # gets plain Newton and gmin stepping, which find it in a third of the iterations of
-    # source stepping when they do. It keeps ngspice's trtol: 15 stalled the release
-    # (timestep too small) in two of fifteen mismatch samples.
-    add(f"alter rstep = {fit + 1}")
-    # holdb is low from the start until the release, and reaches 90 % about 1.6 us after
-    # hold has crossed half the supply.
-    add(f"stop when v(xdut.xloop.holdb) > {0.9 * vdd:g}")
-    add("tran 2u 400u")
-    add("delete all")
-    add("wrdata release.txt " + " ".join(RELEASE_COLUMNS))
-    add("option noopiter gminsteps=0")
-
-    # ADMITTANCES AT F0
-    # They come before the walk, because the walk's first point takes a Newton run from
-    # where the analysis before it ended, which after the transient left NaN on every node
-    # of an ss sample. y22 comes from the second run with both nodes driven (vo2 a quarter
-    # period ahead), less y21 from the first, because x takes no current from vm, the only
-    # change. The preamplifier's gain is taken against its own input, vo1 - vm, because the
-    # forced vo1 also carries what vcmq picks up from vo1 and vo2.
-    add("alter @vd1[acmag] = 1")
-    add(f"ac lin 1 {F0:g} {F0:g}")
-    for name, expression in [("y11", "i(vsvo1)"), ("y21", "i(vsvo2)")]:
-        add(f"let {name}_re = real({expression})")
-        add(f"let {name}_im = imag({expression})")
-        add(f"echo {name}_re = $&{name}_re")
-        add(f"echo {name}_im = $&{name}_im")
-    add(f"alter rstep = {held + 1}")
-    add("alter @vd2[acmag] = 1")
-    add("alter @vd2[acphase] = 90")
-    add(f"ac lin 1 {F0:g} {F0:g}")
-    add("let i22_re = real(i(vsvo2))")
-    add("let i22_im = imag(i(vsvo2))")
-    add("echo i22_re = $&i22_re")
-    add("echo i22_im = $&i22_im")
-    add("let pre_gain = abs(v(xdut.xloop.o) / (v(vo1) - v(vm)))")
-    add("echo pre_gain = $&pre_gain")
-
-    # WALK
-    # Its first point starts from the second admittance run's state. Since the OTA and the
-    # preamplifier got their cascodes and larger tails, source stepping alone fails there at
-    # tt and ss_cold, and gmin stepping finds it.
-    add("option gminsteps=10")
-    add(f"dc rstep 1 {walk.last + 1} 1")
-    add("wrdata walk.txt " + " ".join(SWEEP_COLUMNS))
+    # SETTLING
+    # Each state is run on in chunks until the slow nodes rest, because Newton reaches the
+    # operating point only from near it: from b some 30 mV off its rail it did, from 100 mV
+    # off it did not.
+    last = "[length(time) - 1]"
+    for name, state in (("start", walk.marks["start"][0]), ("fit", walk.marks["fit"][0])):
+        lines += [f"alter rstep = {state + 1}",
+                  "let chunks = 0",
+                  "let moved = 1",
+                  f"while moved > {STILL:g}",
+                  *[f"let before{k} = {node}{last}" for k, node in enumerate(SLOW_NODES)],
+                  f"let settled = time{last} + {SETTLE_CHUNK:g}",
+                  "delete all",
+                  "stop when time = $&settled",
+                  "resume",
+                  "let moved = " + " + ".join(f"abs({node}{last} - before{k})" for k, node in enumerate(SLOW_NODES)),
+                  "let chunks = chunks + 1",
+                  f"if chunks >= {SETTLE_CHUNKS}",
+                  "break",
+                  "end",
+                  "end",
+                  f"echo {name}_chunks = $&chunks",
+                  f"echo {name}_moved = $&moved",
+                  f"wrnodev {name}.ic"]
     return "\n".join(lines)
 
 
+def admittance_control(walk):
+    """The two AC runs at f0, from the fit state's node sets.
+
+    y22 comes from the second run with both nodes driven (vo2 a quarter period ahead), less
+    y21 from the first, because x takes no current from vm, the only change. The
+    preamplifier's gain is taken against its own input, vo1 - vm, because the forced vo1
+    also carries what vcmq picks up from vo1 and vo2."""
+    lines = [NEWTON_ONLY,
+             f"alter rstep = {walk.marks['fit'][0] + 1}",
+             "alter @vd1[acmag] = 1",
+             f"ac lin 1 {F0:g} {F0:g}"]
+    for name, expression in [("y11", "i(vsvo1)"), ("y21", "i(vsvo2)")]:
+        lines += [f"let {name}_re = real({expression})",
+                  f"let {name}_im = imag({expression})",
+                  f"echo {name}_re = $&{name}_re",
+                  f"echo {name}_im = $&{name}_im"]
+    lines += [f"alter rstep = {walk.marks['held'][0] + 1}",
+              "alter @vd2[acmag] = 1",
+              "alter @vd2[acphase] = 90",
+              f"ac lin 1 {F0:g} {F0:g}",
+              "let i22_re = real(i(vsvo2))",
+              "let i22_im = imag(i(vsvo2))",
+              "echo i22_re = $&i22_re",
+              "echo i22_im = $&i22_im",
+              "let pre_gain = abs(v(xdut.xloop.o) / (v(vo1) - v(vm)))",
+              "echo pre_gain = $&pre_gain"]
+    return "\n".join(lines)
+
+
+def walk_control(walk):
+    """The walk's sweep, from its first state's node sets."""
+    return "\n".join([NEWTON_ONLY,
+                      f"dc rstep {walk.marks['start'][0] + 1} {walk.last + 1} 1",
+                      "wrdata walk.txt " + " ".join(SWEEP_COLUMNS)])
+
+
+def captured(path):
+    """Time and node voltages of a state written by wrnodev."""
+    if not Path(path).is_file():
+        raise ModelError(f"{path} not written: the start run did not reach that state")
+    time = None
+    nodes = {}
+    for line in Path(path).read_text().splitlines():
+        stamp = re.match(r"\*\s*Recorded at simulation time:\s*(\S+)", line)
+        if stamp:
+            time = float(stamp.group(1))
+            continue
+        if not line.strip() or line.startswith("*"):
+            continue
+        match = re.match(r"\s*\.ic\s+v\(([^()\s]+)\)\s*=\s*(\S+)\s*$", line)
+        if not match:
+            raise ModelError(f"{path}: unreadable line '{line}'")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise ModelError(f"{path}: unreadable value in '{line}'") from None
+        if not math.isfinite(value):
+            raise ModelError(f"{path}: {match.group(1)} is {value}")
+        nodes[match.group(1)] = value
+    if time is None or "vcmq" not in nodes:
+        raise ModelError(f"{path}: no time stamp or no vcmq")
+    return time, nodes
+
+
+def node_sets(nodes):
+    """.nodeset lines from a written state.
+
+    The walk's place is left out, because the held run starts from the fit state's sets at
+    another place. The filter node takes vcmq's value, because its 1 F keeps its starting
+    value through the transient, while at DC it sits at vcmq."""
+    kept = {name: value for name, value in nodes.items() if "#" not in name and name not in ("step", "place")}
+    kept["vqf"] = nodes["vcmq"]
+    return "".join(f".nodeset v({name})={value:.9g}\n" for name, value in sorted(kept.items()))
+
+
+def held_deck_lines(nodes):
+    """Node sets and the stack tie of an admittance or walk run."""
+    if RELEASE_STACK not in nodes:
+        raise ModelError(f"the written state has no node {RELEASE_STACK}, which the admittance and walk runs tie")
+    return node_sets(nodes) + STACK_TIE
+
+
+class BlockRuns:
+    """The three decks of the block runs at one supply: start, admittance and walk."""
+
+    def __init__(self, env, header, vdd):
+        self.vdd = vdd
+        self.walk = walk_plan(vdd)
+        self.levels = [f".include {env['SIGNOFF_NETLIST']}"] + probe_levels(env)
+        self.header = header
+
+    def deck(self, control, enable, nodesets=""):
+        walk = self.walk
+        bits = "\n".join(f"Bt{index} t{index} 0 V=v(norm)*{walk.pwl(f't{index}')}" for index in range(6))
+        fields = {name: walk.pwl(name) for name in STIMULI[6:]}
+        text = PROBE.format(vdd="{vdd}", enable=enable, bits=bits, gain=f"{GATE_GAIN:g}", nodesets=nodesets,
+                            control=control, **fields)
+        return "\n".join(["* cirquad block runs for the model", self.header] + self.levels + [text])
+
+    def start(self):
+        enable = f"Ven en_src 0 pwl(0 0 {T_ENABLE:g} 0 {T_ENABLE + 10e-9:g} {{vdd}})"
+        return self.deck(start_control(self.walk, self.vdd), enable)
+
+    def admittance(self, fit_state):
+        return self.deck(admittance_control(self.walk), "Ven en_src 0 {vdd}", held_deck_lines(fit_state))
+
+    def sweep(self, start_state):
+        return self.deck(walk_control(self.walk), "Ven en_src 0 {vdd}", held_deck_lines(start_state))
+
+
 def probe_deck(env, header, vdd):
-    walk = walk_plan(vdd)
-    bits = "\n".join(f"Bt{index} t{index} 0 V=v(norm)*{walk.pwl(f't{index}')}" for index in range(6))
-    fields = {name: walk.pwl(name) for name in STIMULI[6:]}
-    deck = ["* cirquad block runs for the model", header, f".include {env['SIGNOFF_NETLIST']}"]
-    deck += probe_levels(env)
-    deck.append(PROBE.format(vdd="{vdd}", enable=f"{T_ENABLE:g}", enable_high=f"{T_ENABLE + 10e-9:g}",
-                             bits=bits, gain=f"{GATE_GAIN:g}", control=_control(walk, vdd), **fields))
-    return "\n".join(deck)
+    """The block runs at vdd, which run_ngspice runs in order."""
+    return BlockRuns(env, header, vdd)
 
 
-def run_ngspice(folder, deck):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck)
+def _ngspice(folder, name, deck):
+    """One run in folder; its log, and the notes that ngspice wrote on stderr."""
+    (folder / f"{name}.sp").write_text(deck)
     # Notes on stderr would split the figures echoed on stdout, so the two go apart
-    log = folder / "run.log"
-    errors = folder / "run.err"
+    log = folder / f"{name}.log"
+    errors = folder / f"{name}.err"
     with open(log, "w") as handle, open(errors, "w") as error_handle:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=handle, stderr=error_handle)
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle, stderr=error_handle)
     text = log.read_text(errors="replace") + errors.read_text(errors="replace")
-    # The start sequence ends at a breakpoint, which ngspice reports as an interruption
-    text = text.replace("tran simulation interrupted", "", 1)
-    if result.returncode != 0 or re.search(r"(?im)^\s*error|timestep too small|simulation interrupted", text):
+    if result.returncode != 0 or re.search(r"(?im)^\s*error|timestep too small|aborted", text):
         raise ModelError(f"ngspice failed in {folder}, see {log} and {errors}")
-    return log
+    return text
+
+
+def run_ngspice(folder, runs):
+    """The start run, then the admittance and walk runs from the states it wrote."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    text = _ngspice(folder, "start", runs.start())
+    try:
+        release_time = float(load_wrdata(folder / "release.txt", RELEASE_COLUMNS)["time"][-1])
+        settling = load_figures(folder / "start.log", ["start_chunks", "start_moved", "fit_chunks", "fit_moved"])
+    except MeasurementError as error:
+        raise ModelError(str(error)) from None
+    # Each stop of the start run is reported as an interruption: the release, then every chunk
+    stops = len(re.findall(r"condition met: stop", text))
+    if stops != 1 + settling["start_chunks"] + settling["fit_chunks"]:
+        raise ModelError(f"start run in {folder}: {stops} stops, not the release and every chunk")
+    states = {}
+    written = release_time
+    for name in ("start", "fit"):
+        moved = settling[f"{name}_moved"]
+        if not moved <= STILL:
+            raise ModelError(f"start run in {folder}: the {name} state still moved by {moved:.3g} V "
+                             f"after {settling[f'{name}_chunks']:g} chunks")
+        time, nodes = captured(folder / f"{name}.ic")
+        written += settling[f"{name}_chunks"] * SETTLE_CHUNK
+        if abs(time - written) > 1e-3 * SETTLE_CHUNK:
+            raise ModelError(f"{folder / name}.ic: written at {time:g} s, not at {written:g} s")
+        states[name] = nodes
+    for name, deck in (("admittance", runs.admittance(states["fit"])), ("walk", runs.sweep(states["start"]))):
+        text = _ngspice(folder, name, deck)
+        if re.search(r"(?i)stepping|transient op|interrupted", text):
+            raise ModelError(f"{name} run in {folder}: an operating point needed more than Newton from its node sets")
+    return folder / "walk.log"
 
 
 # FITS
@@ -605,13 +764,13 @@ def extract(folder, temp, vdd):
     """Model parameters from the block runs left in folder."""
     ut = K_OVER_Q * (temp + 273.15)
     walk = walk_plan(vdd)
-    log = folder / "run.log"
-    scalars = load_figures(log)
-    missing = [name for name in AC_FIGURES if name not in scalars]
-    if missing:
-        raise ModelError(f"{log}: missing figures " + ", ".join(missing))
+    log = folder / "admittance.log"
+    try:
+        scalars = load_figures(log, AC_FIGURES)
+    except MeasurementError as error:
+        raise ModelError(str(error)) from None
     sweep = read_walk(folder / "walk.txt", SWEEP_COLUMNS, walk)
-    if sweep["step"][0] != 0 or sweep["step"][-1] != walk.last:
+    if sweep["step"][0] != walk.marks["start"][0] or sweep["step"][-1] != walk.last:
         raise ModelError(f"{folder}: the sweep does not cover the walk")
 
     def part(name):
@@ -732,7 +891,10 @@ def extract(folder, temp, vdd):
     p["vw"] = fw["width"]
 
     # START SEQUENCE
-    p.update(release(load_wrdata(folder / "release.txt", RELEASE_COLUMNS), vdd))
+    try:
+        p.update(release(load_wrdata(folder / "release.txt", RELEASE_COLUMNS), vdd))
+    except MeasurementError as error:
+        raise ModelError(str(error)) from None
 
     # SUPPLY
     p["idd0"] = -at["i(vdd)"] - iba - ibb - at["i(vsibc)"] - pin

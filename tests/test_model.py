@@ -163,7 +163,8 @@ def test_bias_law_needs_two_currents():
 
 def start_state(vdd=1.2):
     return dict(model.bit_levels(0, vdd), d1=0.0, d2=0.0, trk=0.0, gvm=model.OFF, gh1=model.OFF, oh1=0.0,
-                wtap=0.0, wgate=0.0, gh2=model.OFF, oh2=0.0, gint=model.OFF, vint=0.6, vref=model.AREF)
+                wtap=0.0, wgate=0.0, gh2=model.OFF, oh2=0.0, gint=model.OFF, vint=0.6, gb=model.OFF,
+                vb=model.B_HELD, vref=model.AREF)
 
 
 def test_walk_moves_and_marks():
@@ -204,6 +205,33 @@ def test_bit_path_is_fine_across_the_switch_window():
     assert np.diff(levels).max() <= model.BIT_STEP + 1e-9
 
 
+def test_bit_path_halves_its_steps_on_the_way_to_the_window():
+    step = 0.005
+    levels = np.array(model.bit_path(1.2, step))
+    low = model.SWITCH_WINDOW[0]
+    below = levels[levels <= low + 1e-12]
+    assert below[-1] == pytest.approx(low) and below[0] > 0
+    rises = np.diff(below)
+    assert rises[-1] == pytest.approx(step)
+    assert rises[:-1] / rises[1:] == pytest.approx(np.full(len(rises) - 1, 2.0), rel=0.35)
+    assert np.all(np.diff(rises) < 0)
+
+
+def test_set_code_takes_t5_in_finer_steps():
+    walk = model.Walk(**start_state())
+    model._set_code(walk, 33, 1.2)
+    low, high = model.SWITCH_WINDOW
+
+    def steps_inside(bit):
+        levels = np.array([state[bit] for _, state in walk.states])
+        rises = np.diff(levels)
+        return rises[(rises > 0) & (levels[:-1] >= low - 1e-9) & (levels[1:] <= high + 1e-9)]
+
+    assert steps_inside("t5").max() == pytest.approx(model.MSB_SWITCH_STEP)
+    assert steps_inside("t0").max() == pytest.approx(model.SWITCH_STEP)
+    assert model.MSB_SWITCH_STEP < model.SWITCH_STEP
+
+
 def test_set_code_raises_one_bit_at_a_time_and_never_lowers():
     walk = model.Walk(**start_state())
     model._set_code(walk, 3, 1.2)
@@ -224,16 +252,184 @@ def test_walk_plan_reaches_every_code_it_reads(vdd):
         assert model.bit_levels(code, vdd) == {bit: state[bit] for bit in model.bit_levels(code, vdd)}
     for name in ["a0", "b0", "a", "b", "a63", "b63", "r1", "pre", "h1", "h2", "gate", "ota", "ibc", "fit", "held"]:
         first, last = walk.marks[name]
-        assert 0 < first <= last <= walk.last
+        assert walk.marks["start"][0] < first <= last <= walk.last
 
 
-def test_probe_deck_names_every_stimulus(tmp_path):
+def state_at(walk, step):
+    return [state for n, state in walk.states if n <= step][-1]
+
+
+def test_walk_holds_int_and_b_from_its_first_state_until_the_ota_balance():
+    walk = model.walk_plan(1.2)
+    release = state_at(walk, 0)
+    assert release["gint"] == model.OFF and release["gb"] == model.OFF
+    start = walk.marks["start"][0]
+    assert start == 1
+    held = [state_at(walk, step) for step in range(start, walk.marks["ota"][0] - 2 * model.HOLD_STEPS)]
+    assert all(state["gint"] == model.ON and state["gb"] == model.ON for state in held)
+    first, last = walk.marks["ota"]
+    assert all(state_at(walk, step)["gb"] == model.OFF for step in range(first, last + 1))
+    assert all(state_at(walk, step)["gint"] == model.ON for step in range(start, walk.last + 1))
+
+
+def test_walk_lets_h2_go_at_h1():
+    walk = model.walk_plan(1.2)
+    states = [state_at(walk, step) for step in range(walk.last + 1)]
+    releases = [step for step in range(1, len(states)) if states[step]["gh2"] < states[step - 1]["gh2"]]
+    assert releases and all(states[step]["oh2"] == 0.0 for step in releases)
+
+
+def probe_runs(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt core vdd vss vo1 vo2 io1 io2 vcmq iba ibb ibc ibv en\n.ends core\n")
-    deck = model.probe_deck({"SIGNOFF_NETLIST": str(netlist)}, "* header", 1.2)
-    assert "{" not in deck.split(".control")[0].replace("{vdd}", "")
-    assert deck.count("pwl(v(place)") == len(model.STIMULI)
-    assert f"dc rstep 1 {model.walk_plan(1.2).last + 1} 1" in deck
+    return model.probe_deck({"SIGNOFF_NETLIST": str(netlist)}, "* header", 1.2)
+
+
+def written_state(extra=None):
+    nodes = {"vcmq": 0.485, "vqf": 0.02, "int": 0.15, "step": 168.0, "place": 167.0, model.RELEASE_STACK: 0.16}
+    nodes.update(extra or {})
+    return nodes
+
+
+def test_start_deck_names_every_stimulus_and_writes_both_states(tmp_path):
+    deck = probe_runs(tmp_path).start()
+    netlist = deck.split(".control")[0]
+    assert "{" not in netlist.replace("{vdd}", "")
+    assert netlist.count("pwl(v(place)") == len(model.STIMULI)
+    assert "Ven en_src 0 pwl(0 0 1e-05 0 1.001e-05 {vdd})" in netlist
+    assert ".nodeset" not in netlist and "Rstack" not in netlist
+    control = deck.split(".control")[1]
+    assert control.index("wrdata release.txt") < control.index("wrnodev start.ic") < control.index("wrnodev fit.ic")
+    assert control.count("while moved > ") == 2 and control.count("echo start_moved = $&moved") == 1
+    assert control.splitlines().count("end") == 4
+
+
+def test_admittance_and_walk_decks_start_from_their_states(tmp_path):
+    runs = probe_runs(tmp_path)
+    walk = runs.walk
+    admittance = runs.admittance(written_state())
+    sweep = runs.sweep(written_state({"int": 0.16}))
+    for deck in (admittance, sweep):
+        netlist = deck.split(".control")[0]
+        assert "Ven en_src 0 {vdd}\n" in netlist and "pwl(0 0" not in netlist
+        assert f"Rstack {model.RELEASE_STACK} 0 1e9" in netlist
+        assert model.NEWTON_ONLY in deck.split(".control")[1]
+    assert ".nodeset v(int)=0.15\n" in admittance and ".nodeset v(int)=0.16\n" in sweep
+    assert f"alter rstep = {walk.marks['fit'][0] + 1}" in admittance
+    assert f"alter rstep = {walk.marks['held'][0] + 1}" in admittance
+    assert f"dc rstep {walk.marks['start'][0] + 1} {walk.last + 1} 1" in sweep
+
+
+# WRITTEN STATES
+
+def test_node_sets_leave_the_walk_place_out_and_put_the_filter_at_vcmq():
+    lines = model.node_sets(written_state({"x#branch": 1e-6})).splitlines()
+    assert ".nodeset v(vqf)=0.485" in lines and ".nodeset v(vcmq)=0.485" in lines
+    assert not [line for line in lines if "(step)" in line or "(place)" in line or "#" in line]
+    assert len(lines) == 4
+
+
+def test_held_decks_need_the_release_stack():
+    state = written_state()
+    assert model.held_deck_lines(state).endswith(model.STACK_TIE)
+    del state[model.RELEASE_STACK]
+    with pytest.raises(model.ModelError):
+        model.held_deck_lines(state)
+
+
+def write_state(path, time=3.9e-4, lines=None):
+    lines = lines or [".ic v(vdd) = 1.2", ".ic v(vcmq) = 0.485073", ".ic v(xdut.xloop.xrel.p1) = 0.160405"]
+    path.write_text("* Intermediate Transient Solution\n* Circuit: * cirquad block runs for the model\n"
+                    f"* Recorded at simulation time: {time:g}\n" + "\n".join(lines) + "\n")
+
+
+def test_captured_reads_a_written_state(tmp_path):
+    path = tmp_path / "start.ic"
+    write_state(path)
+    time, nodes = model.captured(path)
+    assert time == pytest.approx(3.9e-4)
+    assert nodes == {"vdd": 1.2, "vcmq": 0.485073, "xdut.xloop.xrel.p1": 0.160405}
+
+
+@pytest.mark.parametrize("lines", [[".ic v(vcmq) = 0.48", ".ic v(h1 = 0.5"], [".ic v(vcmq) = 0.48", ".ic v(h1) = 0.5x"],
+                                   [".ic v(vcmq) = 0.48", ".ic v(h1) = nan"], [".ic v(h1) = 0.5"]])
+def test_captured_refuses_a_garbled_state(tmp_path, lines):
+    path = tmp_path / "start.ic"
+    write_state(path, lines=lines)
+    with pytest.raises(model.ModelError):
+        model.captured(path)
+
+
+def test_captured_refuses_a_missing_state_or_time(tmp_path):
+    with pytest.raises(model.ModelError):
+        model.captured(tmp_path / "none.ic")
+    path = tmp_path / "start.ic"
+    path.write_text(".ic v(vcmq) = 0.48\n")
+    with pytest.raises(model.ModelError):
+        model.captured(path)
+
+
+# CHECKS OF THE BLOCK RUNS
+
+class FakeRuns:
+    """Stands in for ngspice: writes what each of the three runs leaves, with faults to order."""
+
+    def __init__(self, folder, chunks=(4, 1), moved=(5e-4, 2e-4), stops=None, late=0.0, notes=""):
+        self.folder = folder
+        self.chunks = chunks
+        self.moved = moved
+        self.stops = stops
+        self.late = late
+        self.notes = notes
+        self.decks = {}
+
+    def __call__(self, folder, name, deck):
+        self.decks[name] = deck
+        if name != "start":
+            return self.notes if name == "walk" else ""
+        release = 86e-6
+        rows = ["time " + " ".join(model.RELEASE_COLUMNS)]
+        rows += [f"{k * 1e-6:.6e} 1.2 1.17 1e-7 1.2 0.61" for k in range(1, 87)]
+        (folder / "release.txt").write_text("\n".join(rows) + "\n")
+        (folder / "start.log").write_text(
+            f"start_chunks = {self.chunks[0]}\nstart_moved = {self.moved[0]}\n"
+            f"fit_chunks = {self.chunks[1]}\nfit_moved = {self.moved[1]}\n")
+        start = release + self.chunks[0] * model.SETTLE_CHUNK
+        write_state(folder / "start.ic", start)
+        write_state(folder / "fit.ic", start + self.chunks[1] * model.SETTLE_CHUNK + self.late)
+        stops = 1 + sum(self.chunks) if self.stops is None else self.stops
+        return "1 : condition met: stop  when time = 1\n" * stops
+
+
+def test_block_runs_pass_each_state_to_its_runs(tmp_path, monkeypatch):
+    fake = FakeRuns(tmp_path)
+    monkeypatch.setattr(model, "_ngspice", fake)
+    model.run_ngspice(tmp_path, probe_runs(tmp_path))
+    assert list(fake.decks) == ["start", "admittance", "walk"]
+    assert ".nodeset v(vcmq)=0.485073" in fake.decks["walk"]
+
+
+@pytest.mark.parametrize("fault", [{"moved": (5e-4, 2.5e-3)}, {"moved": (3e-3, 2e-4)}, {"stops": 5},
+                                   {"late": 1e-5}, {"notes": "Note: Starting dynamic gmin stepping"},
+                                   {"notes": "Note: Transient op started"}])
+def test_block_runs_refuse_an_unsettled_or_unsure_run(tmp_path, monkeypatch, fault):
+    monkeypatch.setattr(model, "_ngspice", FakeRuns(tmp_path, **fault))
+    with pytest.raises(model.ModelError):
+        model.run_ngspice(tmp_path, probe_runs(tmp_path))
+
+
+def test_block_runs_refuse_a_missing_state(tmp_path, monkeypatch):
+    fake = FakeRuns(tmp_path)
+
+    def without_fit(folder, name, deck):
+        text = fake(folder, name, deck)
+        if name == "start":
+            (folder / "fit.ic").unlink()
+        return text
+
+    monkeypatch.setattr(model, "_ngspice", without_fit)
+    with pytest.raises(model.ModelError):
+        model.run_ngspice(tmp_path, probe_runs(tmp_path))
 
 
 # WALK RECORDS
