@@ -264,7 +264,13 @@ signoff/core.toml`` (extracted).
      - The model's block runs took 92 to 97 s a corner, 1.6 times one
        transistor oscillator run.
      - margin risk on the records
-     - BLOCK_RUNS_FIX
+     - The block runs are now a transient from the enable edge that settles at
+       two states, two AC runs and one walked DC sweep, each from its
+       state's node sets (failure notes, 'Model block runs in one walk'):
+       8.4, 12.7 and 6.8 s of CPU at tt, ss_cold and ff_hot, 0.16 to 0.23
+       of one osc-bench point but 0.38 to 0.54 of the model bench's own
+       3 ms transistor run; the second reading of the target is not met
+       and is listed in signoff/pending.
      - model bench ``cpu_blocks_s`` and ``cpu_blocks_ratio`` beside the
        model's and the transistors' run
    * - T6

@@ -710,3 +710,37 @@ On the circuits of the margins work the walk's first points failed at tt and
 ss_cold (source stepping and the transient operating point both failed);
 gmin stepping before the walk fixed tt (see 'Model block runs on the margins
 circuits').
+
+Model block runs on the margins circuits
+----------------------------------------
+With the circuits of the margins work the walk failed at ss_cold even with gmin
+stepping. When a fresh operating point of the enabled macro failed gmin and
+source stepping, ngspice fell back on its transient operating point, a 10 us
+transient from zero with every source at its time-0 value. en's source starts
+at 0, so the admittance figures were read on a disabled macro (en at 5e-7 V,
+preamplifier gain 6e-10), and the following walk point jumped from that state
+to an enabled one. Each new ngspice analysis starts from scratch: a second
+``op`` at exactly the same state failed with plain Newton. Fixes in
+cirquad/model.py:
+
+- a start run passes the enable edge and the release and then runs on at the
+  walk's first state and at the fit state, in 100 us pieces, until five slow
+  nodes move less than 2 mV in a piece; the admittance and walk runs hold en
+  high, take those states as node sets and allow plain Newton only, and any
+  stepping or transient-op note in them is an error;
+- int and the OTA's Miller node b are held from the walk's first state (b is
+  let go before the OTA balance), because each drifts for about a millisecond
+  after the release and Newton converged only close to where it ends;
+- a 1 Gohm tie on the release's Schmitt stack node p1, held by leakage alone
+  after the release, in the DC runs only; Newton cycled there by 70 uV in
+  four ss samples (a global rshunt of 1e11 also fixed it but moved the DAC
+  weights by 0.3 %);
+- 5 mV steps across every bit's switch window, 2.5 mV for t5, and halving
+  steps below the window (at ff the bit inverter starts switching below
+  0.38 V).
+
+Over seeds 1 to 25 at tt, ss_cold and ff_hot (27 C, 1.2 V) all 75 block runs
+converged, and they still did with every step count halved, but not with a
+third of the steps. The block runs now take 8.4, 12.7 and 6.8 s of CPU at tt,
+ss_cold and ff_hot (``signoff sim signoff/cirquad.toml model``, two runs
+sharing the machine), 0.38 to 0.54 of the model bench's 3 ms transistor run.

@@ -1,6 +1,11 @@
 Model records
 =============
 
+These records were made on the release before the margins work: its
+circuits, its model parameters and its block runs. They have not been made
+again since the bias, the loop and the block runs changed; ``make records``
+makes them anew.
+
 These records are too long for CI, so they run on the Verilog-A model
 (model/cirquad.va) with its parameters taken, at each corner and for each
 mismatch sample, from block runs of the macro made by the same bench. The
