@@ -19,7 +19,9 @@ SETTLED = (2.0e-3, 3.0e-3)
 FINAL = (4.1e-3, 4.4e-3)
 TRIM_WINDOW = (1.4e-3, 2.0e-3)
 AREF = 0.6
-AREF_STEP = 0.864
+# The tap difference is aref's share less a PTAT part, so 0.6 to 0.75 V moves the amplitude
+# by about a quarter, as the stability row asks.
+AREF_STEP = 0.75
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.2
 MIN_AMPLITUDE = 1e-3

@@ -546,17 +546,23 @@ ss_cold, 0 C, 1.08 V and at tt and ff_hot, 27 C, 1.2 V:
      - 0.10 %
      - met
      - 26.1 %
-   * - as above, RZ halved, CI 15 pF (adopted)
+   * - as above, RZ halved, CI 15 pF
      - 0.34 %
      - met
      - 7.9 %
 
-Doubling CI with the current keeps the slew, so only a smaller CI helps; the
-adopted one raises the integral gain by a third. The mirror and second-stage
+Doubling CI with the current keeps the slew, so only a smaller CI helps, and
+CI at 15 pF raises the integral gain by a third. The mirror and second-stage
 degeneration resistors were halved with the current, so each still drops
-0.1 V, and the hold replica passes a fifth of M7's new 100 nA. At the
-corners' nominal points overshoot is 4.3, 1.4 and 16.8 % (osc bench,
-extracted core), against 3.0, 1.3 and 13.6 % before.
+0.1 V, and the hold replica passes a fifth of M7's new 100 nA.
+
+The aref step of the osc bench then had to change as well (see 'aref step
+of the stability row'). With a step that moves the amplitude by a quarter,
+as the loop_overshoot row asks, overshoot with RZ at 15 Mohm was 10.8 % (tt),
+0.4 % (ss_cold) and 22.1 % (ff_hot) at the corners' nominal points. RZ at
+20 Mohm, with CP at 0.72 pF for the same 11 kHz pole, puts the PI zero back at
+0.54 kHz and gives 4.4, 0.7 and 18.4 % (adopted; ss_cold ripple 0.31 %, every
+clamp row met; osc and clamp benches, extracted core).
 
 Runs that read a cell edited during the run
 -------------------------------------------
@@ -744,3 +750,13 @@ converged, and they still did with every step count halved, but not with a
 third of the steps. The block runs now take 8.4, 12.7 and 6.8 s of CPU at tt,
 ss_cold and ff_hot (``signoff sim signoff/cirquad.toml model``, two runs
 sharing the machine), 0.38 to 0.54 of the model bench's 3 ms transistor run.
+
+aref step of the stability row
+------------------------------
+The osc bench stepped aref from 0.6 to 0.864 V, which moved the amplitude by
+about 28 % while the tap difference was a fixed share of aref. With the PTAT
+part taken off the tap difference, the same step moved it by 46 to 52 %, far
+beyond the 'about 20 %' that the loop_overshoot row describes, and in a
+regime where the OTA slews. The step is now 0.6 to 0.75 V, which moves the
+amplitude by 1.28 times at each corner (osc bench at 27 C and 1.2 V, extracted
+core).

@@ -84,8 +84,8 @@ module cirquad(vdd, vss, en, ibias, aref, t0, t1, t2, t3, t4, t5, vo1, vo2, io1,
     parameter real voff = 0.0;            // balance offset of the OTA, referred to h1 - h2
     parameter real gmo = 2.5e-7;          // first-stage transconductance
     parameter real ito = 34e-9;           // first-stage tail, its output limit
-    parameter real rz = 15e6;
-    parameter real cp = 1e-12;
+    parameter real rz = 20e6;
+    parameter real cp = 0.72e-12;
     parameter real cint = 15e-12;
 
     // IBC WINDOW ON THE DAMPING REPLICA, at the product iab0 of IBA and IBB
