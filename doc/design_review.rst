@@ -227,8 +227,8 @@ signoff/core.toml`` (extracted).
        the supply at 18 %/V'): the ibias pin is held a fixed drop below vdd,
        the DAC outputs, MV2 and the preamplifier reference are cascoded, the
        DAC line is degenerated for the frequency's temperature slope, and a
-       PTAT part in the tap difference centres the amplitude. Drift -2.69 to
-       +1.23 % and amplitude 28.5 to 32.1 mV over every corner's four points;
+       PTAT part in the tap difference centres the amplitude. Drift -2.74 to
+       +1.28 % and amplitude 28.5 to 32.1 mV over every corner's four points;
        supply sensitivity 6.0 to 9.6 %/V against the 5 %/V target, listed in
        signoff/pending.
      - ``make supply-sweep``; osc ``drift_pct`` and ``amp_mv`` at every point;
@@ -267,8 +267,8 @@ signoff/core.toml`` (extracted).
      - The block runs are now a transient from the enable edge that settles at
        two states, two AC runs and one walked DC sweep, each from its
        state's node sets (failure notes, 'Model block runs in one walk'):
-       8.4, 12.7 and 6.8 s of CPU at tt, ss_cold and ff_hot, 0.16 to 0.23
-       of one osc-bench point but 0.38 to 0.54 of the model bench's own
+       8.0, 11.9 and 7.9 s of CPU at tt, ss_cold and ff_hot, 0.15 to 0.22
+       of one osc-bench point but 0.37 to 0.44 of the model bench's own
        3 ms transistor run; the second reading of the target is not met
        and is listed in signoff/pending.
      - model bench ``cpu_blocks_s`` and ``cpu_blocks_ratio`` beside the
@@ -284,7 +284,7 @@ signoff/core.toml`` (extracted).
        hold never reached its start state'). Three attempts, none adopted;
        the start level is now parked at vdd with en low. Left to the loop
        whose time constants follow f0.
-     - osc ``dip_ratio`` (0.30, 1.00 and 0.10 at tt, ss_cold and ff_hot),
+     - osc ``dip_ratio`` (0.35, 1.00 and 0.15 at tt, ss_cold and ff_hot),
        listed in signoff/pending
    * - N1
      - At 10 kHz on ff_hot FCS-C's diode device and FCS-A's output device

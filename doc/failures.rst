@@ -468,7 +468,7 @@ rest is in the core itself. A run with fcs_bc on its own fixed 1.2 V supply
 (L = 2 um, kept short for the mirror poles) and FCS-A's output mirror carry
 2 to 3 %/V more current through DIBL, and the DC level of w and vo2 rises 27
 and 50 mV/V, which raises FCS-A's tail Vds. The amplitude's remaining -22 %/V
-adds about 2.5 %/V. The drift target is met all the same (worst -2.69 % at ff,
+adds about 2.5 %/V. The drift target is met all the same (worst -2.74 % at ff,
 70 C, 1.08 V).
 
 Frequency fell 2 % at 70 C with a flat amplitude
@@ -610,8 +610,8 @@ restart and clamp benches at each corner's nominal point, extracted core):
   0.485 ms at tt instead of 0.050 ms.
 
 None was adopted. vst is now parked at vdd with en low, which makes the state
-that leakage left at tt deterministic; the dip stays (dip_ratio 0.30, 1.00
-and 0.10 at tt, ss_cold and ff_hot after the OTA change). The loop is rebuilt
+that leakage left at tt deterministic; the dip stays (dip_ratio 0.35, 1.00
+and 0.15 at tt, ss_cold and ff_hot in the final sign-off run). The loop is rebuilt
 with time constants that follow f0 in the next part of the plan.
 
 Operating point of the enabled macro at ss_cold
@@ -749,7 +749,8 @@ Over seeds 1 to 25 at tt, ss_cold and ff_hot (27 C, 1.2 V) all 75 block runs
 converged, and they still did with every step count halved, but not with a
 third of the steps. The block runs now take 8.4, 12.7 and 6.8 s of CPU at tt,
 ss_cold and ff_hot (``signoff sim signoff/cirquad.toml model``, two runs
-sharing the machine), 0.38 to 0.54 of the model bench's 3 ms transistor run.
+sharing the machine), 0.38 to 0.54 of the model bench's 3 ms transistor run;
+in the final sign-off run 8.0, 11.9 and 7.9 s, 0.37 to 0.44 of it.
 
 aref step of the stability row
 ------------------------------
