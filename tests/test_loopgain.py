@@ -142,3 +142,32 @@ def test_cut_fails_without_match():
 
 def test_subcircuit_names():
     assert netlist.subcircuit_names(CELL) == ["buffer", "other"]
+
+
+# DEVICES FOUND BY THEIR TERMINALS
+
+FINGERS = """* extracted
+.subckt core vdd vss iba
+X17 xa_tail iba vss vss sg13_lv_nmos w=2u l=4u
+X18 vss iba xa_tail vss sg13_lv_nmos
++ w=2u l=4u
+X19 xa_tail ibb vss vss sg13_lv_nmos w=2u l=4u
+X20 xa_tail iba vss vss sg13_lv_pmos w=2u l=4u
+X21 xbc_tailb iba vss vss sg13_lv_nmos w=2u l=4u
+.ends core
+.subckt other vss iba
+X1 xa_tail iba vss vss sg13_lv_nmos w=2u l=4u
+.ends other
+"""
+
+
+def test_devices_finds_fingers_in_either_orientation():
+    assert netlist.devices(FINGERS, "core", "sg13_lv_nmos", "iba", "xa_tail") == ["x17", "x18"]
+    assert netlist.devices(FINGERS, "other", "sg13_lv_nmos", "iba", "xa_tail") == ["x1"]
+
+
+def test_devices_fails_without_match():
+    with pytest.raises(MeasurementError):
+        netlist.devices(FINGERS, "core", "sg13_lv_nmos", "ibc", "xa_tail")
+    with pytest.raises(MeasurementError):
+        netlist.devices(FINGERS, "nothere", "sg13_lv_nmos", "iba", "xa_tail")
