@@ -117,7 +117,7 @@ Draw the core, compile the model, run the tests and run the sign-off of every co
 
 Other targets: `make model` compiles model/cirquad.va into build/model/cirquad.osdi, `make records` runs the long records on the model (the trim over 200 mismatch samples a corner, frequency against every code, a 2000-cycle spectrum and amplitude against aref) and writes their tables into doc/model_records.rst and their plots into doc/, `make layout` draws the core into build/gds/core.gds and its picture, `make plots` writes the datasheet's plots into doc/ from the osc runs of the last sign-off of signoff/cirquad.toml, `make gmid` rewrites the gm/ID tables in cirquad/gmid/ from ngspice sweeps at the three corners, `make blocks` runs each block bench at each corner, and `make crossings` runs the shortest bench of each block and the oscillator at the eight crossings. `make supply-sweep` runs the supply bench at 0, 27 and 70 C at each corner into build/supply_sweep. `make records-mismatch` runs the osc bench on transistors (extracted core, other blocks schematic) over 30 fixed mismatch seeds (`--seed 1001`) at each corner's worst point for amplitude and drift (tt 27 C 1.2 V, ss_cold 0 C 1.32 V, ff_hot 70 C 1.08 V) and writes the statistics into the datasheet with doc/mismatch_record.png; MISMATCH_CORNERS and MISMATCH_SEEDS narrow it.
 
-CPU: `make sim` took 1 min 53 s of wall time (107 s of CPU) from a fresh clone in a new Python venv with an empty HOME, the pip install and the PCells of the layout included (2026-12-25). One osc point (the trim's two runs at 27 C and 1.2 V, then the run from the enable edge with the aref step) took 61 s of CPU at tt, signoff's core extraction included (`/usr/bin/time signoff sim signoff/cirquad.toml osc --corner tt --samples 0 --at temp=27 --at vdd=1.2 -j 1`, 2026-12-25). The model bench's block runs took 8.0, 11.9 and 7.9 s of CPU at tt, ss_cold and ff_hot and a model run 0.07 s, against 21 to 27 s for the same 3 ms run on transistors (sign-off run). `make check` took 8 min 30 s of wall time and 61 CPU-min on 8 cores in the working tree, with the layout and the model already built. The whole of .ci/run took 8 min 30 s of wall time (55 CPU-min) on 8 cores in a clean clone with an empty HOME and CI=true, on an otherwise idle machine (2026-12-25); it builds the gm/ID tables, the layout and the model and runs the tests and the three sign-offs.
+CPU: `make sim` took 1 min 53 s of wall time (107 s of CPU) from a fresh clone in a new Python venv with an empty HOME, the pip install and the PCells of the layout included (2026-12-25). One osc point (the trim's two runs at 27 C and 1.2 V, then the run from the enable edge with the aref step) took 61 s of CPU at tt, signoff's core extraction included (`/usr/bin/time signoff sim signoff/cirquad.toml osc --corner tt --samples 0 --at temp=27 --at vdd=1.2 -j 1`, 2026-12-25). The model bench's block runs took 8.0, 11.9 and 7.9 s of CPU at tt, ss_cold and ff_hot and a model run 0.07 s, against 21 to 27 s for the same 3 ms run on transistors (sign-off run). `make check` took 8 min 30 s of wall time and 61 CPU-min on 8 cores in the working tree, with the layout and the model already built. The whole of .ci/run took 8 min 30 s and 9 min 39 s of wall time (55 and 64 CPU-min) on 8 cores in two clean-clone runs with an empty HOME and CI=true, on an otherwise idle machine (2026-12-25); it builds the gm/ID tables, the layout and the model and runs the tests and the three sign-offs.
 
 ## Layout of the repository
 
