@@ -422,6 +422,79 @@ def overshoot(t_env, env, t_step, initial, final_window):
     return float(100.0 * (peak - level_after) / step)
 
 
+
+# START FROM THE ENABLE EDGE
+
+def window_envelope(t, v, period, start, stop):
+    """Half the peak-to-peak of v in consecutive windows of one period from
+    start, the last one ending no later than stop. Returns (t_start, amplitude)."""
+    t, v = _signal(t, v)
+    if not (math.isfinite(period) and period > 0):
+        raise MeasurementError(f"period {period} s is not a positive number")
+    _check_window(t, start, stop)
+    count = math.floor((stop - start) / period + 1e-9)
+    if count < 1:
+        raise MeasurementError(f"window {start:g}..{stop:g} s is shorter than one period of {period:g} s")
+    starts = start + period * np.arange(count)
+    amplitudes = np.empty(count)
+    for index, window_start in enumerate(starts):
+        inside = (t >= window_start) & (t < window_start + period)
+        if np.count_nonzero(inside) < 8:
+            raise MeasurementError(f"fewer than 8 samples in the period from {window_start:g} s")
+        amplitudes[index] = 0.5 * np.ptp(v[inside])
+    return starts, amplitudes
+
+
+def first_reach(t, v, level, tolerance, start):
+    """First time from start at which v is within tolerance of level."""
+    t, v = _signal(t, v)
+    if not (math.isfinite(level) and math.isfinite(tolerance) and tolerance > 0):
+        raise MeasurementError(f"level {level} V or tolerance {tolerance} V is not usable")
+    near = (t >= start) & (np.abs(v - level) <= tolerance)
+    if not np.any(near):
+        raise MeasurementError(f"v never comes within {tolerance:g} V of {level:g} V after {start:g} s")
+    return float(t[np.argmax(near)])
+
+
+def _settled_check(settled):
+    if not (math.isfinite(settled) and settled > 0):
+        raise MeasurementError(f"settled amplitude {settled} is not a positive number")
+
+
+def peak_ratio(t_start, env, settled, before):
+    """Largest one-period envelope in the windows that end by before, over settled."""
+    t_start, env = _signal(t_start, env)
+    _settled_check(settled)
+    period = t_start[1] - t_start[0]
+    head = env[t_start + period <= before * (1 + EDGE_SLACK)]
+    if head.size == 0:
+        raise MeasurementError(f"no whole envelope window before {before:g} s")
+    return float(head.max() / settled)
+
+
+def settle_time(t_start, env, settled, t_from, before, band=0.1):
+    """Time from t_from after which the one-period envelope stays within band of
+    settled up to before: the end of the last window outside the band, or 0 when
+    none is. An envelope still outside the band in its last window before before
+    has not settled, which is an error."""
+    t_start, env = _signal(t_start, env)
+    _settled_check(settled)
+    period = t_start[1] - t_start[0]
+    inside = (t_start >= t_from - EDGE_SLACK * period) & (t_start + period <= before * (1 + EDGE_SLACK))
+    head_t, head_env = t_start[inside], env[inside]
+    if head_t.size == 0:
+        raise MeasurementError(f"no whole envelope window from {t_from:g} to {before:g} s")
+    outside = np.abs(head_env / settled - 1.0) > band
+    if outside[-1]:
+        raise MeasurementError(
+            f"envelope {head_env[-1]:g} V in the last window before {before:g} s is outside "
+            f"{100 * band:g} % of {settled:g} V")
+    if not np.any(outside):
+        return 0.0
+    last = head_t[np.nonzero(outside)[0][-1]]
+    return float(last + period - t_from)
+
+
 # SUPPLY
 
 def average(t, y, start, stop):

@@ -12,14 +12,18 @@ from cirquad.measure import (
     dip_ratio,
     envelope,
     figure,
+    first_reach,
     frequency,
     load_figures,
     load_wrdata,
     overshoot,
+    peak_ratio,
     phase,
     ripple,
+    settle_time,
     t90,
     thd,
+    window_envelope,
 )
 
 CASES = Path(__file__).parent / "cases"
@@ -461,3 +465,123 @@ def test_average_rejects_nan():
     current[4] = np.nan
     with pytest.raises(MeasurementError, match="NaN"):
         average(t, current, 0.0, 1e-5)
+
+
+# START FROM THE ENABLE EDGE
+
+PERIOD = 1 / F0
+T_EN = 10e-6
+T_RELEASE = 80e-6
+
+
+def start_signal(peak=1.0, tau=20e-6, step=0.45, settled=0.03, seed=7):
+    """vo1 from the enable edge: a common-mode step to 0.45 V, held quiet until the
+    release, then an envelope that rises with time constant tau and overshoots to peak
+    times settled before settling exponentially."""
+    t = uneven_time(1.5e-3, 0.1e-6, seed)
+    level = np.where(t < T_EN, 0.0, step * (1 - np.exp(-(t - T_EN) / 1e-6)))
+    grown = t > T_RELEASE
+    x = np.where(grown, (t - T_RELEASE) / tau, 0.0)
+    rise = 1 - np.exp(-x)
+    ring = (peak - 1) * np.exp(-x / 4) * np.sin(np.minimum(x / 2.2, math.pi)) / 0.68
+    amplitude_t = np.where(grown, settled * (rise + ring), 0.0)
+    return t, level + amplitude_t * np.sin(OMEGA * t), amplitude_t.max() / settled
+
+
+def test_window_envelope_of_steady_sine():
+    t = uneven_time(200e-6, 0.05e-6)
+    starts, env = window_envelope(t, 0.5 + 0.03 * np.sin(OMEGA * t), PERIOD, 0.0, 200e-6)
+    assert starts.size == 10
+    # Half peak-to-peak, not peak-to-peak: a factor 2 fails here
+    assert env == pytest.approx(0.03, rel=1e-3)
+
+
+def test_window_envelope_needs_a_period():
+    t = uneven_time(100e-6, 0.05e-6)
+    with pytest.raises(MeasurementError, match="shorter than one period"):
+        window_envelope(t, np.sin(OMEGA * t), PERIOD, 90e-6, 100e-6)
+
+
+def test_window_envelope_rejects_garbled_signal():
+    t = uneven_time(100e-6, 0.05e-6)
+    v = np.sin(OMEGA * t)
+    v[40] = np.nan
+    with pytest.raises(MeasurementError, match="NaN"):
+        window_envelope(t, v, PERIOD, 0.0, 100e-6)
+
+
+def test_first_reach_after_the_step():
+    t, v, _ = start_signal()
+    # The 1 us step reaches within 20 mV of 0.45 V after ln(0.45 / 0.02) us
+    assert first_reach(t, v, 0.45, 0.02, T_EN) == pytest.approx(T_EN + 1e-6 * math.log(0.45 / 0.02), abs=0.2e-6)
+
+
+def test_first_reach_never():
+    t, v, _ = start_signal()
+    with pytest.raises(MeasurementError, match="never comes within"):
+        first_reach(t, v, 0.9, 0.02, T_EN)
+
+
+@pytest.mark.parametrize("peak", [1.0, 1.5])
+def test_peak_ratio_of_start(peak):
+    t, v, expected = start_signal(peak=peak)
+    t_from = first_reach(t, v, 0.45, 0.02, T_EN)
+    starts, env = window_envelope(t, v, PERIOD, t_from, 1.5e-3)
+    ratio = peak_ratio(starts, env, 0.03, 1.5e-3)
+    assert ratio == pytest.approx(expected, rel=0.01)
+    assert expected == pytest.approx(peak, abs=0.25)
+
+
+@pytest.mark.parametrize("order", [(1.6, 1.2), (1.2, 1.6)])
+def test_peak_ratio_takes_the_larger_peak_in_either_order(order):
+    starts = np.arange(40) * PERIOD
+    env = np.full(40, 0.03)
+    env[5], env[30] = 0.03 * order[0], 0.03 * order[1]
+    assert peak_ratio(starts, env, 0.03, starts[-1] + PERIOD) == pytest.approx(1.6)
+
+
+def test_peak_ratio_stops_at_before():
+    starts = np.arange(40) * PERIOD
+    env = np.full(40, 0.03)
+    env[30] = 0.09
+    assert peak_ratio(starts, env, 0.03, starts[20]) == pytest.approx(1.0)
+
+
+def test_settle_time_of_first_order_growth():
+    tau = 20e-6
+    t, v, _ = start_signal(peak=1.0, tau=tau)
+    starts, env = window_envelope(t, v, PERIOD, T_EN, 1.5e-3)
+    # Within 10 % once exp(-x) < 0.1, quantised to the end of a one-period window
+    expected = T_RELEASE + tau * math.log(10) - T_EN
+    assert settle_time(starts, env, 0.03, T_EN, 1.5e-3) == pytest.approx(expected, abs=PERIOD)
+
+
+@pytest.mark.parametrize("order", ["early", "late"])
+def test_settle_time_takes_the_last_excursion(order):
+    starts = np.arange(50) * PERIOD
+    env = np.full(50, 0.03)
+    env[[3, 20] if order == "early" else [20, 3]] = [0.02, 0.04]
+    assert settle_time(starts, env, 0.03, 0.0, starts[-1] + PERIOD) == pytest.approx(21 * PERIOD)
+
+
+def test_settle_time_already_settled():
+    starts = np.arange(20) * PERIOD
+    assert settle_time(starts, np.full(20, 0.03), 0.03, 0.0, 20 * PERIOD) == 0.0
+
+
+def test_settle_time_not_settled():
+    starts = np.arange(20) * PERIOD
+    env = np.full(20, 0.03)
+    env[-1] = 0.05
+    with pytest.raises(MeasurementError, match="outside"):
+        settle_time(starts, env, 0.03, 0.0, 20 * PERIOD)
+
+
+@pytest.mark.parametrize("settled", [0.0, -0.03, float("nan")])
+def test_start_figures_bad_settled(settled):
+    starts = np.arange(20) * PERIOD
+    env = np.full(20, 0.03)
+    with pytest.raises(MeasurementError, match="settled amplitude"):
+        peak_ratio(starts, env, settled, 20 * PERIOD)
+    with pytest.raises(MeasurementError, match="settled amplitude"):
+        settle_time(starts, env, settled, 0.0, 20 * PERIOD)
