@@ -235,6 +235,10 @@ def main():
     level = measure.average(t, vo1, *SETTLED)
     t_env, env_vo1 = measure.envelope(t, vo1, level, T_ENABLE, T_STOP)
 
+    # The envelope of the start counts from the end of vo1's common-mode step at en.
+    t_level = measure.first_reach(t, vo1, level, settled, T_ENABLE)
+    t_window, env_window = measure.window_envelope(t, vo1, 1.0 / f, t_level, T_STEP)
+
     figures = {
         "f_khz": f / 1e3,
         "drift_pct": 100.0 * (f - f_trimmed) / f_trimmed,
@@ -244,6 +248,9 @@ def main():
         "iphase_deg": measure.phase(t, wave["i(vio1)"], wave["i(vio2)"], *SETTLED, f),
         "t90_ms": measure.t90(t_env, env_vo1, T_ENABLE, settled, T_STEP) * 1e3,
         "dip_ratio": measure.dip_ratio(t_env, env_vo1, settled, T_STEP),
+        "peak_ratio": measure.peak_ratio(t_window, env_window, settled, T_STEP),
+        "settle_ms": (t_level - T_ENABLE + measure.settle_time(t_window, env_window, settled, t_level, T_STEP)) * 1e3,
+        "iq_ratio": measure.amplitude(t, wave["v(vo2)"], *SETTLED) / settled,
         "ripple_pct": measure.ripple(t_env, env_vo1, *SETTLED),
         "overshoot_pct": measure.overshoot(t_env, env_vo1, T_STEP, SETTLED, FINAL),
         "idd_ua": -measure.average(t, wave["i(vdd)"], *SETTLED) * 1e6,

@@ -4,40 +4,75 @@ import osc
 from cirquad import measure
 
 CODE = 32
-T_DROP = 1.2e-3
-T_LOW = 5e-6
 T_EDGE = 10e-9
-T_STOP = 2.8e-3
-BEFORE = (0.9e-3, 1.2e-3)
-FINAL = (2.4e-3, 2.8e-3)
+# Enable pulses (start, time low): too short to empty the release delay, long enough to
+# park everything, a long stop, and one inside the hold that the long stop starts.
+PULSES = {
+    "20ns": (1.2e-3, 20e-9),
+    "80ns": (1.5e-3, 80e-9),
+    "1us": (1.8e-3, 1e-6),
+    "5us": (2.9e-3, 5e-6),
+    "1ms": (4.0e-3, 1e-3),
+    "hold": (5.04e-3, 1e-6),
+}
+T_STOP = 6.3e-3
+REFERENCE = (0.9e-3, 1.2e-3)
+FINAL = (6.0e-3, 6.3e-3)
+OFF = (4.2e-3, 4.9e-3)  # supply current with en low
+
+VCM = "v(xdut.xcore.vcm)"
+VCMQ = "v(xdut.vcmq)"
+HOLD = "v(xdut.xloop.hold)"
+
+
+def enable_points():
+    points = [(0.0, 0.0), (osc.T_ENABLE, 0.0), (osc.T_ENABLE + T_EDGE, 1.0)]
+    for start, low in sorted(PULSES.values()):
+        points += [(start, 1.0), (start + T_EDGE, 0.0), (start + low, 0.0), (start + low + T_EDGE, 1.0)]
+    return points
 
 
 def main():
     env = osc.environment()
     vdd = float(env["SIGNOFF_VDD"])
     header = osc.header_at(env["SIGNOFF_HEADER"], float(env["SIGNOFF_TEMP"]), vdd)
-    t_restart = T_DROP + T_LOW
-    enable = [(0.0, 0.0), (osc.T_ENABLE, 0.0), (osc.T_ENABLE + T_EDGE, 1.0),
-              (T_DROP, 1.0), (T_DROP + T_EDGE, 0.0),
-              (t_restart, 0.0), (t_restart + T_EDGE, 1.0)]
-    wave = osc.simulate(env, "restart", header, CODE, vdd, T_STOP, osc.AREF, enable=enable)
+    wave = osc.simulate(env, "restart", header, CODE, vdd, T_STOP, osc.AREF, enable=enable_points(),
+                        probes=(VCM, VCMQ, HOLD))
     t, vo1 = wave["time"], wave["v(vo1)"]
 
-    # Both amplitudes must be there, or the restart is not judged.
-    before = measure.amplitude(t, vo1, *BEFORE)
+    # Every restart must come back to the amplitude before the first pulse.
+    reference = measure.amplitude(t, vo1, *REFERENCE)
     final = measure.amplitude(t, vo1, *FINAL)
-    for name, value, window in (("before the drop", before, BEFORE), ("at the end", final, FINAL)):
+    for name, value, window in (("before the pulses", reference, REFERENCE), ("at the end", final, FINAL)):
         if value < osc.MIN_AMPLITUDE:
             raise osc.BenchError(f"no oscillation {name}: {value * 1e3:.3g} mV peak on vo1 "
                                  f"from {window[0] * 1e3:g} to {window[1] * 1e3:g} ms")
-    level = measure.average(t, vo1, *FINAL)
-    t_env, env_vo1 = measure.envelope(t, vo1, level, t_restart, T_STOP)
+    level = measure.average(t, vo1, *REFERENCE)
+    f = measure.frequency(t, vo1, *REFERENCE)
 
-    figures = {
-        "t90_ms": measure.t90(t_env, env_vo1, t_restart, final, FINAL[0]) * 1e3,
-        "amp_before_mv": before * 1e3,
-        "amp_final_mv": final * 1e3,
-    }
+    figures = {"amp_before_mv": reference * 1e3, "amp_final_mv": final * 1e3}
+    starts = sorted(PULSES.values())
+    releases = measure.crossings(t, wave[HOLD], 0.5 * vdd, rising=False)
+    offsets = []
+    for name, (start, low) in PULSES.items():
+        rise = start + low
+        later = [other for other, _ in starts if other > start]
+        end = later[0] if later else T_STOP
+        t_level = measure.first_reach(t, vo1, level, reference, rise)
+        t_window, env_window = measure.window_envelope(t, vo1, 1.0 / f, t_level, end)
+        figures[f"peak_{name}"] = measure.peak_ratio(t_window, env_window, reference, end)
+        figures[f"settle_{name}_ms"] = (t_level - rise + measure.settle_time(
+            t_window, env_window, reference, t_level, end)) * 1e3
+        released = releases[(releases > rise) & (releases < end)]
+        if released.size:
+            offsets.append(measure.average(t, wave[VCM] - wave[VCMQ], released[0] - 1e-6, released[0]))
+        if name == "5us":
+            t_env, env_vo1 = measure.envelope(t, vo1, level, rise, end)
+            figures["t90_ms"] = measure.t90(t_env, env_vo1, rise, reference, end) * 1e3
+    if not offsets:
+        raise osc.BenchError("the hold never fell after a restart")
+    figures["vcm_release_mv"] = max(offsets, key=abs) * 1e3
+    figures["idd_off_ua"] = -measure.average(t, wave["i(vdd)"], *OFF) * 1e6
     osc.report(figures)
     return 0
 

@@ -39,7 +39,8 @@ Ibc vdd ibc 500n
 Ribc vdd ibc 100Meg
 Cibc vdd ibc 1p
 
-XC vdd 0 vo1 vo2 io1 io2 vcmq iba ibb ibc ibv en core
+{tie}
+XC vdd 0 vo1 vo2 io1 io2 vcmq iba ibb ibc ibv en tie core
 Cvo1 vo1 0 0.5p
 Cvo2 vo2 0 0.5p
 Vio1 io1 0 0.6
@@ -110,32 +111,34 @@ def injection(step):
             f"Iprobe 0 vcm dc 0 ac {{pac}} pulse(0 {step:g} 20u 1u 1u 1 2)"]
 
 
-def main():
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-        if not os.environ.get(name):
-            raise BenchError(f"missing environment: {name}")
-    run = Path(os.environ["SIGNOFF_DIR"]) / "vcm"
-    run.mkdir(parents=True, exist_ok=True)
-    text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-
-    # The drawn core comes as one flat subcircuit, with fcs_bc's nets prefixed.
-    if "core" in netlist.subcircuit_names(text):
-        subckt, prefix, includes = "core", "xc.", []
-        fd = "xbc_fd"
+def netlist_cut(text):
+    """The netlist with the shunt's gate cut, the cut subcircuit's instance prefix, the
+    files to include and the follower's gate net."""
+    names = netlist.subcircuit_names(text)
+    if "fcs_bc" in names:
+        includes = [] if "core" in names else [ROOT / "cells" / "core.spice"]
+        subckt, prefix, fd = "fcs_bc", "xc.xbc.", "fd"
+    elif "core" in names:
+        # The drawn core comes as one flat subcircuit, with fcs_bc's nets prefixed.
+        subckt, prefix, fd, includes = "core", "xc.", "xbc_fd", []
     else:
-        subckt, prefix, includes = "fcs_bc", "xc.xbc.", [ROOT / "cells" / "core.spice"]
-        fd = "fd"
+        raise BenchError("the netlist defines neither core nor fcs_bc")
     extra = [line.replace(" fd ", f" {fd} ") for line in injection(PROBE_STEP)]
-    cut = netlist.cut_gate(text, subckt, "sg13_lv_pmos", fd, "vcm", "brk", extra)
-    (run / "cells_cut.spice").write_text(cut)
+    return netlist.cut_gate(text, subckt, "sg13_lv_pmos", fd, "vcm", "brk", extra), prefix, includes, fd
 
+
+def run_case(run, cut, prefix, includes, fd, tie):
+    """The buffer's figures with the hold switches open (tie low) or closed (tie high)."""
+    run.mkdir(parents=True, exist_ok=True)
+    (run / "cells_cut.spice").write_text(cut)
     source = "v." + prefix + "vinj"
     deck = ["* vcm buffer loop, broken at the shunt gate",
             Path(os.environ["SIGNOFF_HEADER"]).read_text(),
             f".include {run / 'cells_cut.spice'}"]
     deck += [f".include {path}" for path in includes]
     deck.append(FIXTURE.format(vcm="xc.vcm", vcmq="vcmq", fd=prefix + fd, brk=prefix + "brk",
-                               iy=f"i({source})", sweep=FREQUENCIES))
+                               iy=f"i({source})", sweep=FREQUENCIES,
+                               tie="Vtie tie 0 {vdd}" if tie else "Vtie tie 0 0"))
     (run / "run.sp").write_text("\n".join(deck))
 
     log = run / "run.log"
@@ -157,10 +160,25 @@ def main():
     figures["dc_gain_db"] = 20 * np.log10(abs(loop[0]))
     figures["ugf_mhz"] = unity / 1e6
     figures["pm_deg"] = margin
+    return figures
+
+
+def main():
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        if not os.environ.get(name):
+            raise BenchError(f"missing environment: {name}")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    cut, prefix, includes, fd = netlist_cut(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+
+    figures = run_case(folder / "vcm", cut, prefix, includes, fd, tie=False)
+    # During the hold C1, C2 and their loads hang on vcm through the hold switches.
+    held = run_case(folder / "vcm_hold", cut, prefix, includes, fd, tie=True)
+    for name, renamed in (("vcm_offset_mv", "vcm_offset_hold_mv"), ("ugf_mhz", "ugf_hold_mhz"),
+                          ("pm_deg", "pm_hold_deg"), ("settle_5us_pct", "settle_5us_hold_pct")):
+        figures[renamed] = held[name]
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
-
 
 if __name__ == "__main__":
     try:

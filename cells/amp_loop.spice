@@ -1,10 +1,20 @@
-.subckt amp_loop vdd vss vo1 aref ibl iba ibb ibc en
+.subckt amp_loop vdd vss vo1 aref ibl iba ibb ibc en ena tie
 * ENABLE
-XMIE enb en vss vss sg13_lv_nmos w=0.5u l=0.5u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ minimum inverter, static
-XMIEP enb en vdd vdd sg13_lv_pmos w=0.5u l=0.5u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMIE enb ena vss vss sg13_lv_nmos w=0.5u l=0.5u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ minimum inverter, static
+XMIEP enb ena vdd vdd sg13_lv_pmos w=0.5u l=0.5u ad=0.145p as=0.145p pd=1.58u ps=1.58u
 XMOL ibl enb vss vss sg13_lv_nmos w=0.5u l=0.5u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ bias line low while disabled
 XMOV vo1 enb vss vss sg13_lv_nmos w=0.5u l=4u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ vo1 parked, long L for little leakage at ff_hot
 XREL vdd vss en hold holdb release
+XTEA1 enta en vss vss sg13_lv_nmos w=0.5u l=0.5u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XTEA2 enta en vdd vdd sg13_lv_pmos w=0.5u l=0.5u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XTEA3 ena enta vss vss sg13_lv_nmos w=1u l=0.5u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XTEA4 ena enta vdd vdd sg13_lv_pmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XTT1 tien hold tn vss sg13_lv_nmos w=0.5u l=0.5u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XTT2 tn ena vss vss sg13_lv_nmos w=0.5u l=0.5u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XTT3 tien hold vdd vdd sg13_lv_pmos w=0.5u l=0.5u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XTT4 tien ena vdd vdd sg13_lv_pmos w=0.5u l=0.5u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XTT5 tie tien vss vss sg13_lv_nmos w=0.5u l=0.5u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XTT6 tie tien vdd vdd sg13_lv_pmos w=1u l=0.5u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
 * BIAS
 XML0 ibl ibl vss vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ 100 nA in
@@ -14,7 +24,7 @@ XMPD pl pl vdd vdd sg13_lv_pmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 * PREAMPLIFIER
 XRF vo1 vm vss rhigh w=1u l=7350u b=0 $ 10 Mohm, mean of vo1 with CF
 XCF vm vss cap_cmim w=36u l=36u $ 2 pF
-XPRE vdd vss vo1 vm o om pl en hold holdb png ppg preamp
+XPRE vdd vss vo1 vm o om pl ena hold holdb png ppg preamp
 
 * DETECTOR
 * The second follower reads the preamplifier's own mean, so the preamplifier's offset
@@ -40,14 +50,15 @@ XMSO gsh holdb vss vss sg13_lv_nmos w=0.5u l=0.5u ad=0.145p as=0.145p pd=1.58u p
 * current, nUT ln 8 over an rhigh, runs back through RM and takes a PTAT part off the tap
 * difference. Its share is about 25 mV of the 62 mV that aref puts across RM at 27 C.
 XRT aref rhi vss rhigh w=1u l=2548u b=0 $ taps near half of aref
-XRM rhi rlo vss rhigh w=1u l=580u b=0 $ tap difference near the reading at 30 mV, from the detector bench
+XRM rhi r80 vss rhigh w=1u l=116u b=0 $ tap difference near the reading at 30 mV, from the detector bench
+XRM8 r80 rlo vss rhigh w=1u l=464u b=0 $ four fifths of the difference, the arming tap
 XRB rlo vss vss rhigh w=1u l=2548u b=0
 XPTS rlo ppg vdd vdd sg13_lv_pmos w=4u l=8u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ copy of the preamplifier's PB into rlo
 XPTN rhi png vss vss sg13_lv_nmos w=4u l=8u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ copy of its MA out of rhi, so RM alone carries it
 
 * PI INTEGRATOR
 * Inputs crossed, so int rises with the amplitude as the NMOS steering pair needs.
-XOTA vdd vss h2 h1 rlo rhi b b int pl hold vst pi_ota
+XOTA vdd vss h2 h1 rlo rhi b b int pl armedb vst pi_ota
 
 * START LEVEL
 * vr is the steering pair's reference, a Vsg and 0.1 V below vdd. During the hold a tenfold
@@ -62,21 +73,62 @@ XNVR3 nv2 ibl nv3 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 XNVR4 nv3 ibl vss vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 XPVH pvh pvh vdd vdd sg13_lv_pmos w=200u l=2u ng=10 ad=58p as=58p pd=402u ps=402u $ ten of XPVR
 XRST pvh vst vss rhigh w=1u l=1130u b=0 $ 1.6 Mohm, vr less 0.3 V at 250 nA
-XNSG vst hold nsg vss sg13_lv_nmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ on during the hold only
+XNSG vst armedb nsg vss sg13_lv_nmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ on during the hold only
+XSIN int armedb vst vss sg13_lv_nmos w=1u l=1u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ int itself held at the start level until armed
 * With en low the start level has no current and only leakage set it, differently in every run
 * at ss_cold. It is parked at vdd, where leakage left it at tt.
-XPST vst en vdd vdd sg13_lv_pmos w=0.5u l=1u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ L=1u keeps its leakage off vst when enabled
+XPST vst ena vdd vdd sg13_lv_pmos w=0.5u l=1u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ L=1u keeps its leakage off vst when enabled
 XNSH1 nsg ibl vss vss sg13_lv_nmos w=4u l=4u ng=2 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ 200 nA
 XNSH2 nsg ibl nsh vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ and 50 nA, two in series
 XNSH3 nsh ibl vss vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+
+* ARMING
+* The integrator stays closed around int at the start level, with two floor units off, until
+* the reading first passes four fifths of the tap difference. IBC then steps to its compressed
+* operating point and the integrator is freed, so it never winds while the envelope grows.
+XKD1 kd1 iba kd2 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ IBA/4, four of the IBA diode in series
+XKD2 kd2 iba kd3 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XKD3 kd3 iba kd4 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XKD4 kd4 iba vss vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XKP kd1 kd1 vdd vdd sg13_lv_pmos w=2u l=4u ng=4 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XKT1 kt1 kd1 vdd vdd sg13_lv_pmos w=0.5u l=4u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ IBA/16 a tail
+XKT2 kt2 kd1 vdd vdd sg13_lv_pmos w=0.5u l=4u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XKS1 kta armed kt1 vdd sg13_lv_pmos w=0.5u l=0.5u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ tails cut once armed
+XKS2 ktb armed kt2 vdd sg13_lv_pmos w=0.5u l=0.5u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XKA1 ka h2 kta vdd sg13_lv_pmos w=4u l=4u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+XKA2 kb h1 kta vdd sg13_lv_pmos w=4u l=4u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+XKB1 ka r80 ktb vdd sg13_lv_pmos w=4u l=4u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+XKB2 kb rlo ktb vdd sg13_lv_pmos w=4u l=4u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+XKN1 ka ka vss vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XKN2 kb ka vss vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XKM6 arm kb vss vss sg13_lv_nmos w=2u l=1u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ holds arm low while the reading is short of the tap, strong against XKM7 at ss_cold
+XKM7 arm kd1 vdd vdd sg13_lv_pmos w=1u l=4u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ IBA/8 charges arm once it is past
+XKR arm hold vss vss sg13_lv_nmos w=0.5u l=4u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ reset through the hold, long L for little leakage
+XKC arm vss cap_cmim w=11.5u l=11.5u $ 200 fF, arm rises at about 0.15 V/us
+
+* arm is its own latch: armed cuts the comparator's tails, so kb falls and nothing can pull
+* arm down again until the next hold. Both inverters are starved, so no edge is sharp.
+XAB1 armedb arm an1 vss sg13_lv_nmos w=0.5u l=2u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XAB2 an1 iba vss vss sg13_lv_nmos w=0.5u l=4u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ IBA/4 pull-down, armedb falls in about 1 us
+XAB3 armedb arm vdd vdd sg13_lv_pmos w=0.5u l=2u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XABC armedb vss cap_cmim w=7u l=7u $ about 75 fF
+XAA1 armed armedb vss vss sg13_lv_nmos w=0.5u l=2u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XAA2 armed armedb vdd vdd sg13_lv_pmos w=0.5u l=2u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+
+* START CHARGE
+* At the release the bottom plate rises by the supply, which puts about 3 mV onto vo1, so the growth
+* starts from a defined level rather than the simulator's residue.
+XCK vo1 holdb cap_cmim w=4.1u l=4.1u $ about 26 fF against C1 and its load
 
 * IBC OUTPUT
 * IBC is counted in units of the replica's difference current: a floor of 8 units and
 * 16 more, of which int steers a share s to ibc. The pair steers 4 units and its ibc side
 * is mirrored up four times. An NMOS pair keeps its headroom at ss_cold with up to 0.3 V
 * across each degeneration resistor, which a PMOS pair could not.
-XREP vdd vss iba ibb rep en replica
-XPF ibc rep vdd vdd sg13_lv_pmos w=16u l=8u ng=8 ad=4.64p as=4.64p pd=32.6u ps=32.6u $ floor, 8 units
+XREP vdd vss iba ibb rep ena replica
+XPF ibc rep vdd vdd sg13_lv_pmos w=12u l=8u ng=6 ad=3.48p as=3.48p pd=24.6u ps=24.6u $ floor, 6 units
+XPF2 pf2 rep vdd vdd sg13_lv_pmos w=4u l=8u ng=2 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ 2 more once armed
+XSF2 ibc armedb pf2 vdd sg13_lv_pmos w=1u l=0.5u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XPN nrp rep vdd vdd sg13_lv_pmos w=2u l=8u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ one unit to the NMOS side
 XNN nrp nrp vss vss sg13_lv_nmos w=2u l=8u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 XNT st nrp vss vss sg13_lv_nmos w=8u l=8u ng=4 ad=2.32p as=2.32p pd=16.6u ps=16.6u $ steering tail, 4 units

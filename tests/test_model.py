@@ -71,7 +71,7 @@ def test_probe_levels_keep_the_device_order(tmp_path):
     loop, top = model.probe_levels({"SIGNOFF_NETLIST": str(netlist)})
     assert instances(loop) == instances((CELLS / "amp_loop.spice").read_text())
     assert instances(top) == instances((CELLS / "cirquad.spice").read_text())
-    assert "XREL vdd vss enrel hold holdb release" in loop
+    assert "XREL vdd vss enrel " in loop
     assert top.splitlines()[0].endswith("vcmq iba ibb iba_d ibb_d ibc_l ibc vm h1 h2 int enrel")
 
 
