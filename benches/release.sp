@@ -1,7 +1,7 @@
 Release: hold time, tie and kick timing, delay current against its leakage
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
-Ven en_src 0 pwl(0 0 5u 0 5.01u {vdd} 100u {vdd} 100.01u 0 110u 0 110.01u {vdd})
+Ven en_src 0 pwl(0 0 5u 0 5.01u {vdd} 150u {vdd} 150.01u 0 160u 0 160.01u {vdd})
 Ren en_src en 10k
 Cen en 0 1p
 Biba vdd ibas I=257n*(temper+273.15)/300.15
@@ -25,7 +25,7 @@ save i(vdd) v(vdd) v(en) v(ena) v(hold) v(holdb) v(tie) v(kick) v(xrel.d) i(viba
 save @n.xrel.xmhs.nsg13_lv_nmos[ids] @n.xrel.xmbs.nsg13_lv_pmos[ids] @n.xrel.xmts.nsg13_lv_nmos[ids] @n.xrel.xmks.nsg13_lv_pmos[ids] v(xrel.kn)
 save @n.xrel.xmhp.nsg13_lv_pmos[ide] @n.xrel.xmbn.nsg13_lv_nmos[ide] @n.xrel.xmtp2.nsg13_lv_pmos[ide] @n.xrel.xmkn1.nsg13_lv_nmos[ide] @n.xrel.xmkn2.nsg13_lv_nmos[ide]
 save @n.xrel.xmd1.nsg13_lv_nmos[ids] @n.xrel.xmd1.nsg13_lv_nmos[ijd] @n.xrel.xmrs2.nsg13_lv_pmos[ide]
-tran 20n 200u 0 50n
+tran 20n 250u 0 50n
 let supply = v(vdd)[0]
 let half = supply/2
 
@@ -86,11 +86,11 @@ meas tran i_hold_edge find @n.xrel.xmhs.nsg13_lv_nmos[ids] when v(hold)=$&half f
 meas tran i_holdb_edge find @n.xrel.xmbs.nsg13_lv_pmos[ids] when v(holdb)=$&half rise=1
 meas tran i_tie_edge find @n.xrel.xmts.nsg13_lv_nmos[ids] when v(tie)=$&half fall=1
 meas tran i_kn_edge find @n.xrel.xmks.nsg13_lv_pmos[ids] when v(xrel.kn)=$&half rise=1
-meas tran l_hold find @n.xrel.xmhp.nsg13_lv_pmos[ide] at=99u
-meas tran l_holdb find @n.xrel.xmbn.nsg13_lv_nmos[ide] at=99u
-meas tran l_tie find @n.xrel.xmtp2.nsg13_lv_pmos[ide] at=99u
-meas tran l_kn1 find @n.xrel.xmkn1.nsg13_lv_nmos[ide] at=99u
-meas tran l_kn2 find @n.xrel.xmkn2.nsg13_lv_nmos[ide] at=99u
+meas tran l_hold find @n.xrel.xmhp.nsg13_lv_pmos[ide] at=149u
+meas tran l_holdb find @n.xrel.xmbn.nsg13_lv_nmos[ide] at=149u
+meas tran l_tie find @n.xrel.xmtp2.nsg13_lv_pmos[ide] at=149u
+meas tran l_kn1 find @n.xrel.xmkn1.nsg13_lv_nmos[ide] at=149u
+meas tran l_kn2 find @n.xrel.xmkn2.nsg13_lv_nmos[ide] at=149u
 let r_hold = abs(i_hold_edge/l_hold)
 let r_holdb = abs(i_holdb_edge/l_holdb)
 let r_tie = abs(i_tie_edge/l_tie)
@@ -104,7 +104,7 @@ echo "edge_over_leak = $&edge_over_leak"
 * The reference current's 257 nA is taken off; iba is not pulled low here while ena is low.
 meas tran i_off avg i(vdd) from=1u to=4u
 meas tran i_hold avg i(vdd) from=30u to=40u
-meas tran i_run avg i(vdd) from=90u to=99u
+meas tran i_run avg i(vdd) from=130u to=149u
 let idd_off_na = -i_off*1e9-iba_na
 let idd_hold_na = -i_hold*1e9-iba_na
 let idd_run_na = -i_run*1e9-iba_na
@@ -113,7 +113,7 @@ echo "idd_hold_na = $&idd_hold_na"
 echo "idd_run_na = $&idd_run_na"
 
 * RESET AND SECOND ENABLE
-* en is low from 100 to 110 us.
+* en is low from 150 to 160 us.
 let top = supply-0.05
 meas tran t_off when v(ena)=$&half fall=1
 meas tran t_full when v(xrel.d)=$&top rise=1
