@@ -4,17 +4,7 @@ XMIE enb ena vss vss sg13_lv_nmos w=0.5u l=0.5u ad=0.145p as=0.145p pd=1.58u ps=
 XMIEP enb ena vdd vdd sg13_lv_pmos w=0.5u l=0.5u ad=0.145p as=0.145p pd=1.58u ps=1.58u
 XMOL ibl enb vss vss sg13_lv_nmos w=0.5u l=0.5u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ bias line low while disabled
 XMOV vo1 enb vss vss sg13_lv_nmos w=0.5u l=4u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ vo1 parked, long L for little leakage at ff_hot
-XREL vdd vss en hold holdb release
-XTEA1 enta en vss vss sg13_lv_nmos w=0.5u l=0.5u ad=0.145p as=0.145p pd=1.58u ps=1.58u
-XTEA2 enta en vdd vdd sg13_lv_pmos w=0.5u l=0.5u ad=0.145p as=0.145p pd=1.58u ps=1.58u
-XTEA3 ena enta vss vss sg13_lv_nmos w=1u l=0.5u ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XTEA4 ena enta vdd vdd sg13_lv_pmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XTT1 tien hold tn vss sg13_lv_nmos w=0.5u l=0.5u ad=0.145p as=0.145p pd=1.58u ps=1.58u
-XTT2 tn ena vss vss sg13_lv_nmos w=0.5u l=0.5u ad=0.145p as=0.145p pd=1.58u ps=1.58u
-XTT3 tien hold vdd vdd sg13_lv_pmos w=0.5u l=0.5u ad=0.145p as=0.145p pd=1.58u ps=1.58u
-XTT4 tien ena vdd vdd sg13_lv_pmos w=0.5u l=0.5u ad=0.145p as=0.145p pd=1.58u ps=1.58u
-XTT5 tie tien vss vss sg13_lv_nmos w=0.5u l=0.5u ad=0.145p as=0.145p pd=1.58u ps=1.58u
-XTT6 tie tien vdd vdd sg13_lv_pmos w=1u l=0.5u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XREL vdd vss en iba ena hold holdb tie kick release
 
 * BIAS
 XML0 ibl ibl vss vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ 100 nA in
@@ -118,7 +108,7 @@ XAA2 armed armedb vdd vdd sg13_lv_pmos w=0.5u l=2u ad=0.145p as=0.145p pd=1.58u 
 * START CHARGE
 * At the release the bottom plate rises by the supply, which puts about 3 mV onto vo1, so the growth
 * starts from a defined level rather than the simulator's residue.
-XCK vo1 holdb cap_cmim w=4.1u l=4.1u $ about 26 fF against C1 and its load
+XCK vo1 kick cap_cmim w=4.1u l=4.1u $ about 26 fF against C1 and its load
 
 * IBC OUTPUT
 * IBC is counted in units of the replica's difference current: a floor of 8 units and
