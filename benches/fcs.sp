@@ -21,7 +21,7 @@ Vx x qs 0
 Vw w ws 0
 
 XA vdd 0 p qs z io1 vcmq iba en fcs_a
-XBC vdd 0 zin x w io2 vcmq vcm ibb ibc ibv en 0 fcs_bc
+XBC vdd 0 zin x w io2 vcmq vcm ibb ibc ibv en 0 vdd fcs_bc
 Vio1 io1 0 0.6
 Vio2 io2 0 0.6
 

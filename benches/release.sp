@@ -16,7 +16,7 @@ Choldb holdb 0 50f
 Ctie tie 0 50f
 Ckick kick 0 40f
 
-XREL vdd 0 en iba ena hold holdb tie kick release
+XREL vdd 0 en iba ena hold holdb tie tieb kick release
 
 .option method=gear reltol=1e-4
 .control

@@ -20,7 +20,7 @@ Ribc vdd ibc 100Meg
 Cibc vdd ibc 1p
 
 * CORE WITH ITS SERVICE LOADS
-XDUT vdd 0 vo1 vo2 io1 io2 vcmq iba ibb ibc ibv en 0 core
+XDUT vdd 0 vo1 vo2 io1 io2 vcmq iba ibb ibc ibv en 0 vdd core
 Cvo1 vo1 0 0.5p
 Cvo2 vo2 0 0.5p
 Vio1 io1 0 0.6

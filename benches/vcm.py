@@ -40,7 +40,7 @@ Ribc vdd ibc 100Meg
 Cibc vdd ibc 1p
 
 {tie}
-XC vdd 0 vo1 vo2 io1 io2 vcmq iba ibb ibc ibv en tie core
+XC vdd 0 vo1 vo2 io1 io2 vcmq iba ibb ibc ibv en tie tieb core
 Cvo1 vo1 0 0.5p
 Cvo2 vo2 0 0.5p
 Vio1 io1 0 0.6
@@ -138,7 +138,7 @@ def run_case(run, cut, prefix, includes, fd, tie):
     deck += [f".include {path}" for path in includes]
     deck.append(FIXTURE.format(vcm="xc.vcm", vcmq="vcmq", fd=prefix + fd, brk=prefix + "brk",
                                iy=f"i({source})", sweep=FREQUENCIES,
-                               tie="Vtie tie 0 {vdd}" if tie else "Vtie tie 0 0"))
+                               tie="Vtie tie 0 {vdd}\nVtieb tieb 0 0" if tie else "Vtie tie 0 0\nVtieb tieb 0 {vdd}"))
     (run / "run.sp").write_text("\n".join(deck))
 
     log = run / "run.log"

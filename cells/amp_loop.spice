@@ -1,10 +1,10 @@
-.subckt amp_loop vdd vss vo1 aref ibl iba ibb ibc en ena tie
+.subckt amp_loop vdd vss vo1 aref ibl iba ibb ibc en ena tie tieb
 * ENABLE
 XMIE enb ena vss vss sg13_lv_nmos w=0.5u l=0.5u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ minimum inverter, static
 XMIEP enb ena vdd vdd sg13_lv_pmos w=0.5u l=0.5u ad=0.145p as=0.145p pd=1.58u ps=1.58u
 XMOL ibl enb vss vss sg13_lv_nmos w=0.5u l=0.5u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ bias line low while disabled
 XMOV vo1 enb vss vss sg13_lv_nmos w=0.5u l=4u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ vo1 parked, long L for little leakage at ff_hot
-XREL vdd vss en iba ena hold holdb tie kick release
+XREL vdd vss en iba ena hold holdb tie tieb kick release
 
 * BIAS
 XML0 ibl ibl vss vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ 100 nA in

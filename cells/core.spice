@@ -1,6 +1,6 @@
-.subckt core vdd vss vo1 vo2 io1 io2 vcmq iba ibb ibc ibv en tie
+.subckt core vdd vss vo1 vo2 io1 io2 vcmq iba ibb ibc ibv en tie tieb
 XA vdd vss w vo2 vo1 io1 vcmq iba en fcs_a
-XBC vdd vss vo1 vo2 w io2 vcmq vcm ibb ibc ibv en tie fcs_bc
+XBC vdd vss vo1 vo2 w io2 vcmq vcm ibb ibc ibv en tie tieb fcs_bc
 
 * START FROM THE COMMON MODE
 * Through the hold both resonator nodes sit on vcm, so the enable edge rings nothing.

@@ -1,4 +1,4 @@
-.subckt fcs_bc vdd vss z x w io2 vcmq vcm ibb ibc ibv en tie
+.subckt fcs_bc vdd vss z x w io2 vcmq vcm ibb ibc ibv en tie tieb
 * ENABLE
 XMIE enb en vss vss sg13_lv_nmos w=0.5u l=0.5u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ minimum inverter, static
 XMIEP enb en vdd vdd sg13_lv_pmos w=0.5u l=0.5u ad=0.145p as=0.145p pd=1.58u ps=1.58u
@@ -54,20 +54,17 @@ XMF1 fd qhi vcm vss sg13_lv_nmos w=4u l=16u ad=1.16p as=1.16p pd=8.58u ps=8.58u 
 XMF2 vcm fd vdd vdd sg13_lv_pmos w=20u l=1u ad=5.8p as=5.8p pd=40.6u ps=40.6u $ wide shunt, low Vsg keeps fd above vcm
 XMF3 vcm vb1 vss vss sg13_lv_nmos w=4u l=4u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ 200 nA sink
 XCF fd cz cap_cmim w=16u l=16u $ dominant pole of the follower loop, 0.39 pF
-XRZ cz rzs vss rhigh w=1u l=147u b=0 $ 200 kohm, zero near 2 MHz lifts the margin above 60 deg
-XMCZ rzs tie vdd vdd sg13_lv_pmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ CF left floating through the hold
+XRZ cz vdd vss rhigh w=1u l=147u b=0 $ 200 kohm, zero near 2 MHz lifts the margin above 60 deg
 
 * HOLD DRIVE
-* While C1 and C2 hang on vcm through the hold switches, vcm is the loop's dominant pole. CF is
-* then cut and a diode on fd makes the shunt a mirror of the follower, which puts fd's pole far
-* above the crossover, and a fivefold sink raises the shunt's gm.
+* While C1 and C2 hang on vcm through the hold switches, vcm is the loop's dominant pole. A
+* diode on fd then makes the shunt a mirror of the follower, which moves fd's pole above the
+* crossover, and a fivefold sink raises the shunt's gm.
 XMFS fd tieb fdd vdd sg13_lv_pmos w=1u l=0.5u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ diode switched in by the hold
 XMFD fdd fdd vdd vdd sg13_lv_pmos w=0.5u l=1u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ 1:40 with MF2 at its L, 30 nA of the raised 1.2 uA
 * The diode's 30 nA would shift MF1's Vgs, so a follower of 3/5 of its width takes it at MQ1's density.
 XMF1H fd qhi fds vss sg13_lv_nmos w=5.4u l=16u ad=1.566p as=1.566p pd=11.58u ps=11.58u $ the diode current at MQ1 density
 XMFT fds tie vcm vss sg13_lv_nmos w=1u l=0.5u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ in the source, so the device's gate hangs on vcm only in the hold
-XMTI tieb tie vss vss sg13_lv_nmos w=0.5u l=0.5u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ static inverter
-XMTIP tieb tie vdd vdd sg13_lv_pmos w=0.5u l=0.5u ad=0.145p as=0.145p pd=1.58u ps=1.58u
 XMFG gvh tie vb1 vss sg13_lv_nmos w=1u l=0.5u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ bias gate during the hold
 XMFO gvh tieb vss vss sg13_lv_nmos w=0.5u l=0.5u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ gate grounded after it
 XMF4 vcm gvh vss vss sg13_lv_nmos w=20u l=4u ng=4 ad=5.8p as=5.8p pd=40.6u ps=40.6u $ 1 uA, ten of MV1

@@ -1,4 +1,4 @@
-.subckt release vdd vss en iba ena hold holdb tie kick
+.subckt release vdd vss en iba ena hold holdb tie tieb kick
 * ENABLE
 * en comes in through 1 Mohm and 100 fF, which keeps the Schmitt stage's switching off
 * the shared en net, where it stalled the simulator. The 100 ns delay is of no account.
@@ -80,6 +80,15 @@ XMTN1 tie holdb nt2 vss sg13_lv_nmos w=0.5u l=2u ad=0.145p as=0.145p pd=1.58u ps
 XMTS nt2 iba vss vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ IBA, tie falls in about 1 us at the release
 XMTN2 tie dis vss vss sg13_lv_nmos w=0.5u l=40u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ low while ena is low
 XCT tie vss cap_cmim w=11.5u l=11.5u $ 200 fF
+
+* TIE COMPLEMENT
+* tieb rises on IBA/8 into 100 fF, about 4 us after tie has fallen, so the vcm buffer's hold
+* drive fades out only after the hold switches are open. While ena is low a long device raises it.
+XTBN tieb tie vss vss sg13_lv_nmos w=0.5u l=0.5u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XTBP tieb tie ntb vdd sg13_lv_pmos w=0.5u l=2u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XTBS ntb pb vdd vdd sg13_lv_pmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ IBA/8
+XTBE tieb ena vdd vdd sg13_lv_pmos w=0.5u l=16u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ high while ena is low
+XCTB tieb vss cap_cmim w=8.1u l=8.1u $ 100 fF
 
 * KICK
 * kn is a NOR of tie and dis that rises on IBA/4 into 200 fF, so kick follows tie's fall by

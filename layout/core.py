@@ -14,7 +14,7 @@ KLAYOUT_PATH = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "li
 
 PAIR_A = ("XA.XM1", "XA.XM2")
 PAIR_B = ("XBC.XMB1", "XBC.XMB2")
-QUIET = ["vss", "vdd", "en", "tie", "iba", "ibb", "ibc", "ibv"]  # no signal swing, so they shield the tracks beside them
+QUIET = ["vss", "vdd", "en", "tie", "tieb", "iba", "ibb", "ibc", "ibv"]  # no signal swing, so they shield the tracks beside them
 
 # LAYERS
 ACTIV = (1, 0)
