@@ -1,4 +1,4 @@
-.subckt preamp vdd vss in ref out mean pl en hold holdb ng pg
+.subckt preamp vdd vss in out mean iba pl en hold holdb ng pg
 * ENABLE
 XMIEN enb en vss vss sg13_lv_nmos w=0.5u l=0.5u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ static inverter
 XMIEP enb en vdd vdd sg13_lv_pmos w=0.5u l=0.5u ad=0.145p as=0.145p pd=1.58u ps=1.58u
@@ -6,7 +6,7 @@ XMOFN ng enb vss vss sg13_lv_nmos w=0.5u l=0.5u ad=0.145p as=0.145p pd=1.58u ps=
 XMOFP pg en vdd vdd sg13_lv_pmos w=0.5u l=0.5u ad=0.145p as=0.145p pd=1.58u ps=1.58u
 
 * TAIL REFERENCE
-* The tail is 8 nUT ln K / RB with K = 8, so the gain 2 ln K (RL || RM) / RB is a resistor ratio.
+* The tail is 8 nUT ln K / RB with K = 8, so the gain 2 ln K RL / RB is a resistor ratio.
 XMA ng ng vss vss sg13_lv_nmos w=4u l=8u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ 23 to 60 nA, weak inversion
 XMB mbc ng sb vss sg13_lv_nmos w=32u l=8u ng=8 ad=9.28p as=9.28p pd=64.58u ps=64.58u $ K = 8, fingers of MA's width
 XMBC pg ncas mbc vss sg13_lv_nmos w=8u l=2u ng=2 ad=1.16p as=2.32p pd=8.58u ps=16.58u $ cascode: MB's DIBL made the gain rise 16 %/V
@@ -25,25 +25,105 @@ XPSU ng pl vdd vdd sg13_lv_pmos w=0.5u l=40u ad=0.145p as=0.145p pd=1.58u ps=1.5
 * GAIN STAGE
 XMT tail ng vss vss sg13_lv_nmos w=32u l=8u ng=8 ad=9.28p as=9.28p pd=64.6u ps=64.6u $ 8x MA, 210 to 560 nA, fingers of MA's width
 XM1 out g1 tail vss sg13_lv_nmos w=16u l=8u ad=4.64p as=4.64p pd=32.6u ps=32.6u $ weak inversion at every corner
-XM2 outr ref tail vss sg13_lv_nmos w=16u l=8u ad=4.64p as=4.64p pd=32.6u ps=32.6u
+XM2 outr vm tail vss sg13_lv_nmos w=16u l=8u ad=4.64p as=4.64p pd=32.6u ps=32.6u
 * Narrow loads, because their own capacitance sets the output pole.
 XRC vdd top vss rhigh w=1u l=353u b=0 $ 0.5 Mohm, 0.15 V common drop keeps the followers in the OTA's input range at ff_hot
-XRL1 top out vss rhigh w=0.5u l=507u b=0 $ 1.5 Mohm, gain near 3 at 50 kHz, output pole well above it
-XRL2 top outr vss rhigh w=0.5u l=507u b=0
+XRL1 top out vss rhigh w=0.5u l=472u b=0 $ 1.4 Mohm, gain near 3 at 50 kHz, output pole well above it
+XRL2 top outr vss rhigh w=0.5u l=472u b=0
 
+* MEAN OF VO1
+* A follower of vo1 into CF sets M2's gate, so the pair sits at vo1's own DC level. Its offset
+* only moves that level. Both tails are stacks of the IBA diode's device, so the poles follow
+* IBA and the frequency.
+XAT1 at iba at1 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ IBA/32, pole near f0/6 with CF
+XAT2 at1 iba at2 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XAT3 at2 iba at3 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XAT4 at3 iba at4 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XAT5 at4 iba at5 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XAT6 at5 iba at6 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XAT7 at6 iba at7 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XAT8 at7 iba at8 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XAT9 at8 iba at9 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XAT10 at9 iba at10 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XAT11 at10 iba at11 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XAT12 at11 iba at12 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XAT13 at12 iba at13 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XAT14 at13 iba at14 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XAT15 at14 iba at15 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XAT16 at15 iba at16 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XAT17 at16 iba at17 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XAT18 at17 iba at18 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XAT19 at18 iba at19 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XAT20 at19 iba at20 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XAT21 at20 iba at21 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XAT22 at21 iba at22 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XAT23 at22 iba at23 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XAT24 at23 iba at24 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XAT25 at24 iba at25 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XAT26 at25 iba at26 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XAT27 at26 iba at27 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XAT28 at27 iba at28 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XAT29 at28 iba at29 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XAT30 at29 iba at30 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XAT31 at30 iba at31 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XAT32 at31 iba vss vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XA1 ad in at vss sg13_lv_nmos w=1u l=16u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ small gate on vo1, long for Vgs at ff_hot
+XA2 vm vm at vss sg13_lv_nmos w=1u l=16u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XAP1 ad ad vdd vdd sg13_lv_pmos w=2u l=8u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XAP2 vm ad vdd vdd sg13_lv_pmos w=2u l=8u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XCF vm vss cap_cmim w=38u l=38u $ 2.2 pF
 * MEAN OF THE OUTPUT
-* RM is part of the load at 50 kHz, so the gain is still a ratio of rhigh resistors.
-XRM out mean vss rhigh w=0.5u l=6765u b=0 $ 20 Mohm, 5 % of the signal left on mean
-XCM mean vss cap_cmim w=44u l=44u $ 3 pF
+* The follower's offset enters h1 - h2 directly, so its pair and mirror are large. The pair
+* is long because it is diode-connected on the mean side, and at ff_hot a wide one had
+* 40 mV of Vgs and left that side out of saturation.
+XBT1 bt iba bt1 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ IBA/32, ripple about 4 % of out's swing with CM
+XBT2 bt1 iba bt2 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XBT3 bt2 iba bt3 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XBT4 bt3 iba bt4 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XBT5 bt4 iba bt5 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XBT6 bt5 iba bt6 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XBT7 bt6 iba bt7 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XBT8 bt7 iba bt8 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XBT9 bt8 iba bt9 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XBT10 bt9 iba bt10 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XBT11 bt10 iba bt11 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XBT12 bt11 iba bt12 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XBT13 bt12 iba bt13 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XBT14 bt13 iba bt14 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XBT15 bt14 iba bt15 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XBT16 bt15 iba bt16 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XBT17 bt16 iba bt17 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XBT18 bt17 iba bt18 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XBT19 bt18 iba bt19 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XBT20 bt19 iba bt20 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XBT21 bt20 iba bt21 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XBT22 bt21 iba bt22 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XBT23 bt22 iba bt23 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XBT24 bt23 iba bt24 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XBT25 bt24 iba bt25 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XBT26 bt25 iba bt26 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XBT27 bt26 iba bt27 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XBT28 bt27 iba bt28 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XBT29 bt28 iba bt29 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XBT30 bt29 iba bt30 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XBT31 bt30 iba bt31 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XBT32 bt31 iba vss vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XB1 bd out bt vss sg13_lv_nmos w=4u l=64u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ 256 um2, 0.35 mV of pair offset at one sigma
+XB2 mean mean bt vss sg13_lv_nmos w=4u l=64u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+XBP1 bd bd vdd vdd sg13_lv_pmos w=4u l=16u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ Vsg near vdd - mean at tt
+XBP2 mean bd vdd vdd sg13_lv_pmos w=4u l=16u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+XCM mean vss cap_cmim w=54u l=54u $ 4.5 pF
 
 * HOLD
-* M1 reads ref and RM is shorted, so out sits at its own DC level and mean starts there
-* at the release.
+* M1 reads vm, which is tied to vo1, and mean is tied to out, so out sits at its own DC level
+* and both means start there at the release. Off, every switch has Vds near zero.
 XSIN g1 holdb in vss sg13_lv_nmos w=1u l=0.5u ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XSRF g1 hold ref vss sg13_lv_nmos w=1u l=0.5u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XSRF g1 hold vm vss sg13_lv_nmos w=1u l=0.5u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XSVM vm hold in vss sg13_lv_nmos w=1u l=0.5u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ CF charged from vo1, the follower's IBA/32 takes about 100 us
 XSRM out hold mean vss sg13_lv_nmos w=1u l=0.5u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
 * WIRE LOAD
 CWO out vss 5f
 CWN ng vss 5f
+CWM vm vss 5f
 .ends preamp
