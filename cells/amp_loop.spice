@@ -1,4 +1,4 @@
-.subckt amp_loop vdd vss vo1 aref ibl iba ibb ibc en ena tie tieb
+.subckt amp_loop vdd vss vo1 vcmq aref ibl iba ibb ibc en ena tie tieb
 * ENABLE
 XMIE enb ena vss vss sg13_lv_nmos w=0.5u l=0.5u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ minimum inverter, static
 XMIEP enb ena vdd vdd sg13_lv_pmos w=0.5u l=0.5u ad=0.145p as=0.145p pd=1.58u ps=1.58u
@@ -12,7 +12,7 @@ XMLP pl ibl vss vss sg13_lv_nmos w=1u l=4u ad=0.29p as=0.29p pd=2.58u ps=2.58u $
 XMPD pl pl vdd vdd sg13_lv_pmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 
 * PREAMPLIFIER
-XPRE vdd vss vo1 o om iba pl ena hold holdb png ppg preamp
+XPRE vdd vss vo1 vcmq o om iba pl ena hold holdb png ppg preamp
 
 * DETECTOR
 * The second follower reads the preamplifier's own mean, so the preamplifier's offset
@@ -142,7 +142,7 @@ XNVR2 nv1 ibl nv2 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 XNVR3 nv2 ibl nv3 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 XNVR4 nv3 ibl vss vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 XPVH pvh pvh vdd vdd sg13_lv_pmos w=200u l=2u ng=10 ad=58p as=58p pd=402u ps=402u $ ten of XPVR
-XRST pvh vst vss rhigh w=1u l=1130u b=0 $ 1.6 Mohm, vr less 0.3 V at 250 nA
+XRST pvh vst vss rhigh w=1u l=1441u b=0 $ 2.04 Mohm, vr less 0.5 V at 250 nA, where int sits once settled
 XNSG vst armedb nsg vss sg13_lv_nmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ on during the hold only
 XSIN int armedb vst vss sg13_lv_nmos w=1u l=1u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ int itself held at the start level until armed
 * With en low the start level has no current and only leakage set it, differently in every run

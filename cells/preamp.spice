@@ -1,4 +1,4 @@
-.subckt preamp vdd vss in out mean iba pl en hold holdb ng pg
+.subckt preamp vdd vss in ref out mean iba pl en hold holdb ng pg
 * ENABLE
 XMIEN enb en vss vss sg13_lv_nmos w=0.5u l=0.5u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ static inverter
 XMIEP enb en vdd vdd sg13_lv_pmos w=0.5u l=0.5u ad=0.145p as=0.145p pd=1.58u ps=1.58u
@@ -25,53 +25,12 @@ XPSU ng pl vdd vdd sg13_lv_pmos w=0.5u l=40u ad=0.145p as=0.145p pd=1.58u ps=1.5
 * GAIN STAGE
 XMT tail ng vss vss sg13_lv_nmos w=32u l=8u ng=8 ad=9.28p as=9.28p pd=64.6u ps=64.6u $ 8x MA, 210 to 560 nA, fingers of MA's width
 XM1 out g1 tail vss sg13_lv_nmos w=16u l=8u ad=4.64p as=4.64p pd=32.6u ps=32.6u $ weak inversion at every corner
-XM2 outr vm tail vss sg13_lv_nmos w=16u l=8u ad=4.64p as=4.64p pd=32.6u ps=32.6u
+XM2 outr ref tail vss sg13_lv_nmos w=16u l=8u ad=4.64p as=4.64p pd=32.6u ps=32.6u
 * Narrow loads, because their own capacitance sets the output pole.
 XRC vdd top vss rhigh w=1u l=353u b=0 $ 0.5 Mohm, 0.15 V common drop keeps the followers in the OTA's input range at ff_hot
 XRL1 top out vss rhigh w=0.5u l=472u b=0 $ 1.4 Mohm, gain near 3 at 50 kHz, output pole well above it
 XRL2 top outr vss rhigh w=0.5u l=472u b=0
 
-* MEAN OF VO1
-* A follower of vo1 into CF sets M2's gate, so the pair sits at vo1's own DC level. Its offset
-* only moves that level. Both tails are stacks of the IBA diode's device, so the poles follow
-* IBA and the frequency.
-XAT1 at iba at1 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ IBA/32, pole near f0/6 with CF
-XAT2 at1 iba at2 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XAT3 at2 iba at3 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XAT4 at3 iba at4 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XAT5 at4 iba at5 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XAT6 at5 iba at6 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XAT7 at6 iba at7 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XAT8 at7 iba at8 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XAT9 at8 iba at9 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XAT10 at9 iba at10 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XAT11 at10 iba at11 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XAT12 at11 iba at12 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XAT13 at12 iba at13 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XAT14 at13 iba at14 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XAT15 at14 iba at15 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XAT16 at15 iba at16 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XAT17 at16 iba at17 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XAT18 at17 iba at18 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XAT19 at18 iba at19 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XAT20 at19 iba at20 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XAT21 at20 iba at21 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XAT22 at21 iba at22 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XAT23 at22 iba at23 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XAT24 at23 iba at24 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XAT25 at24 iba at25 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XAT26 at25 iba at26 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XAT27 at26 iba at27 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XAT28 at27 iba at28 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XAT29 at28 iba at29 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XAT30 at29 iba at30 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XAT31 at30 iba at31 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XAT32 at31 iba vss vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XA1 ad in at vss sg13_lv_nmos w=1u l=16u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ small gate on vo1, long for Vgs at ff_hot
-XA2 vm vm at vss sg13_lv_nmos w=1u l=16u ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XAP1 ad ad vdd vdd sg13_lv_pmos w=2u l=8u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XAP2 vm ad vdd vdd sg13_lv_pmos w=2u l=8u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XCF vm vss cap_cmim w=38u l=38u $ 2.2 pF
 * MEAN OF THE OUTPUT
 * The follower's offset enters h1 - h2 directly, so its pair and mirror are large. The pair
 * is long because it is diode-connected on the mean side, and at ff_hot a wide one had
@@ -115,15 +74,13 @@ XBP2 mean bd vdd vdd sg13_lv_pmos w=4u l=16u ad=1.16p as=1.16p pd=8.58u ps=8.58u
 XCM mean vss cap_cmim w=54u l=54u $ 4.5 pF
 
 * HOLD
-* M1 reads vm, which is tied to vo1, and mean is tied to out, so out sits at its own DC level
-* and both means start there at the release. Off, every switch has Vds near zero.
+* M1 reads ref and mean is tied to out, so out sits at its own DC level and mean starts there
+* at the release.
 XSIN g1 holdb in vss sg13_lv_nmos w=1u l=0.5u ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XSRF g1 hold vm vss sg13_lv_nmos w=1u l=0.5u ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XSVM vm hold in vss sg13_lv_nmos w=1u l=0.5u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ CF charged from vo1, the follower's IBA/32 takes about 100 us
+XSRF g1 hold ref vss sg13_lv_nmos w=1u l=0.5u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XSRM out hold mean vss sg13_lv_nmos w=1u l=0.5u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
 * WIRE LOAD
 CWO out vss 5f
 CWN ng vss 5f
-CWM vm vss 5f
 .ends preamp

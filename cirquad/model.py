@@ -50,8 +50,8 @@ def probe_levels(env):
     if "core" not in defined:
         text.append((ROOT / "cells" / "core.spice").read_text())
     loop = (ROOT / "cells" / "amp_loop.spice").read_text()
-    loop = _replace_once(loop, ".subckt amp_loop vdd vss vo1 aref ibl iba ibb ibc en ena tie tieb\n",
-                         ".subckt amp_loop vdd vss vo1 aref ibl iba ibb ibc en ena tie tieb vm h1 h2 int enrel\n", "amp_loop")
+    loop = _replace_once(loop, ".subckt amp_loop vdd vss vo1 vcmq aref ibl iba ibb ibc en ena tie tieb\n",
+                         ".subckt amp_loop vdd vss vo1 vcmq aref ibl iba ibb ibc en ena tie tieb vm h1 h2 int enrel\n", "amp_loop")
     loop = _replace_once(loop, "XREL vdd vss en ", "XREL vdd vss enrel ", "amp_loop")
     top = (ROOT / "cells" / "cirquad.spice").read_text()
     top = _replace_once(top, "vo1 vo2 io1 io2\n",
