@@ -128,7 +128,7 @@ XPTN rhi png vss vss sg13_lv_nmos w=4u l=8u ad=1.16p as=1.16p pd=8.58u ps=8.58u 
 
 * PI INTEGRATOR
 * Inputs crossed, so int rises with the amplitude as the NMOS steering pair needs.
-XOTA vdd vss h2 h1 rlo rhi b b int pl armedb vst pi_ota
+XOTA vdd vss h2 h1 rlo rhi b b int pl iba armedb vst pi_ota
 
 * START LEVEL
 * vr is the steering pair's reference, a Vsg and 0.1 V below vdd. During the hold a tenfold
@@ -144,7 +144,6 @@ XNVR4 nv3 ibl vss vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 XPVH pvh pvh vdd vdd sg13_lv_pmos w=200u l=2u ng=10 ad=58p as=58p pd=402u ps=402u $ ten of XPVR
 XRST pvh vst vss rhigh w=1u l=1441u b=0 $ 2.04 Mohm, vr less 0.5 V at 250 nA, where int sits once settled
 XNSG vst armedb nsg vss sg13_lv_nmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ on during the hold only
-XSIN int armedb vst vss sg13_lv_nmos w=1u l=1u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ int itself held at the start level until armed
 * With en low the start level has no current and only leakage set it, differently in every run
 * at ss_cold. It is parked at vdd, where leakage left it at tt.
 XPST vst ena vdd vdd sg13_lv_pmos w=0.5u l=1u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ L=1u keeps its leakage off vst when enabled
