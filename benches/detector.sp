@@ -32,7 +32,7 @@ Bsig vo1 vq V=(lock*v(actl)+(1-lock)*amp)*sin(2*3.14159265*50k*time)
 * 30 mV less for 100 mV of int above vr, so the loop settles where the detector and the OTA balance.
 Bact actl 0 V=max(0, 0.03-0.3*(v(xloop.int)-v(xloop.vr)))
 
-XLOOP vdd 0 vo1 aref ibl iba ibb ibc en amp_loop
+XLOOP vdd 0 vo1 vq aref ibl iba ibb ibc en ena tie tieb amp_loop
 
 .option method=gear reltol=1e-4
 .control

@@ -25,7 +25,7 @@ XQ2 q q 0 0 sg13_lv_nmos w=1u l=8u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 Cq vq 0 10n
 Bsig vo1 vq V=0.03*sin(2*3.14159265*50k*time)
 
-XLOOP vdd 0 vo1 aref ibl iba ibb ibc en amp_loop
+XLOOP vdd 0 vo1 vq aref ibl iba ibb ibc en ena tie tieb amp_loop
 
 .option method=gear reltol=1e-4
 .control

@@ -17,7 +17,7 @@ XDA iba iba 0 0 sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 Biq vdd vq I=50n*(temper+273.15)/300.15
 XQ1 vq vq q 0 sg13_lv_nmos w=1u l=8u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XQ2 q q 0 0 sg13_lv_nmos w=1u l=8u ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XPRE vdd 0 vq out mean iba pl en 0 vdd ng pg preamp
+XPRE vdd 0 vq vq out mean iba pl en 0 vdd ng pg preamp
 XF1 vdd out h1 0 sg13_lv_nmos w=4u l=16u ad=1.16p as=1.16p pd=8.58u ps=8.58u
 XF2 vdd mean h2 0 sg13_lv_nmos w=4u l=16u ad=1.16p as=1.16p pd=8.58u ps=8.58u
 Ch1 h1 0 3p
@@ -38,7 +38,7 @@ XDAR ibar ibar 0 0 sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 Biqr vdr vqr I=50n*(temper+273.15)/300.15*min(1, v(vdr)/{vdd})
 XQ1R vqr vqr qr 0 sg13_lv_nmos w=1u l=8u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XQ2R qr qr 0 0 sg13_lv_nmos w=1u l=8u ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XPRER vdr 0 vqr outr meanr ibar plr enr 0 vdr ngr pgr preamp
+XPRER vdr 0 vqr vqr outr meanr ibar plr enr 0 vdr ngr pgr preamp
 XF1R vdr outr h1r 0 sg13_lv_nmos w=4u l=16u ad=1.16p as=1.16p pd=8.58u ps=8.58u
 XF2R vdr meanr h2r 0 sg13_lv_nmos w=4u l=16u ad=1.16p as=1.16p pd=8.58u ps=8.58u
 Ch1r h1r 0 3p

@@ -141,15 +141,16 @@ XNVR1 vr ibl nv1 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u 
 XNVR2 nv1 ibl nv2 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 XNVR3 nv2 ibl nv3 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 XNVR4 nv3 ibl vss vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XPVH pvh pvh vdd vdd sg13_lv_pmos w=200u l=2u ng=10 ad=58p as=58p pd=402u ps=402u $ ten of XPVR
-XRST pvh vst vss rhigh w=1u l=1441u b=0 $ 2.04 Mohm, vr less 0.5 V at 250 nA, where int sits once settled
-XNSG vst armedb nsg vss sg13_lv_nmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ on during the hold only
-* With en low the start level has no current and only leakage set it, differently in every run
-* at ss_cold. It is parked at vdd, where leakage left it at tt.
-XPST vst ena vdd vdd sg13_lv_pmos w=0.5u l=1u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ L=1u keeps its leakage off vst when enabled
-XNSH1 nsg ibl vss vss sg13_lv_nmos w=4u l=4u ng=2 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ 200 nA
-XNSH2 nsg ibl nsh vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ and 50 nA, two in series
-XNSH3 nsh ibl vss vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+
+* START LEVEL
+* Where int settles moves little across the corners (0.69, 0.71 and 0.79 V at ss_cold, tt and
+* ff_hot), while vr moves from 0.65 to 1.08 V, so the start level is a self-biased inverter's
+* threshold (0.60, 0.76 and 0.91 V) rather than a drop from vr. It is powered only until the
+* loop is armed.
+XSTP vst vst vdd vdd sg13_lv_pmos w=4u l=4u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+XSTN vst vst sf vss sg13_lv_nmos w=0.5u l=40u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XSTF sf armedb sf2 vss sg13_lv_nmos w=1u l=0.5u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ footer, off once armed
+XSTE sf2 ena vss vss sg13_lv_nmos w=1u l=0.5u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ and while disabled
 
 * ARMING
 * The integrator stays closed around int at the start level, with two floor units off, until
@@ -162,27 +163,26 @@ XKD4 kd4 iba vss vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 XKP kd1 kd1 vdd vdd sg13_lv_pmos w=2u l=4u ng=4 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 XKT1 kt1 kd1 vdd vdd sg13_lv_pmos w=0.5u l=4u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ IBA/16 a tail
 XKT2 kt2 kd1 vdd vdd sg13_lv_pmos w=0.5u l=4u ad=0.145p as=0.145p pd=1.58u ps=1.58u
-XKS1 kta armed kt1 vdd sg13_lv_pmos w=0.5u l=0.5u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ tails cut once armed
-XKS2 ktb armed kt2 vdd sg13_lv_pmos w=0.5u l=0.5u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XKS1 kta arm kt1 vdd sg13_lv_pmos w=0.5u l=0.5u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ tails cut as arm rises
+XKS2 ktb arm kt2 vdd sg13_lv_pmos w=0.5u l=0.5u ad=0.145p as=0.145p pd=1.58u ps=1.58u
 XKA1 ka h2 kta vdd sg13_lv_pmos w=4u l=4u ad=1.16p as=1.16p pd=8.58u ps=8.58u
 XKA2 kb h1 kta vdd sg13_lv_pmos w=4u l=4u ad=1.16p as=1.16p pd=8.58u ps=8.58u
 XKB1 ka r80 ktb vdd sg13_lv_pmos w=4u l=4u ad=1.16p as=1.16p pd=8.58u ps=8.58u
 XKB2 kb rlo ktb vdd sg13_lv_pmos w=4u l=4u ad=1.16p as=1.16p pd=8.58u ps=8.58u
 XKN1 ka ka vss vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 XKN2 kb ka vss vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XKM6 arm kb vss vss sg13_lv_nmos w=2u l=1u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ holds arm low while the reading is short of the tap, strong against XKM7 at ss_cold
-XKM7 arm kd1 vdd vdd sg13_lv_pmos w=1u l=4u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ IBA/8 charges arm once it is past
+XKM6 arm kb vss vss sg13_lv_nmos w=1u l=2u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ holds arm low while the reading is short of the tap, L=2u against its leakage at ff_hot
+XKM7 arm kd1 vdd vdd sg13_lv_pmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ IBA/4 charges arm once it is past
 XKR arm hold vss vss sg13_lv_nmos w=0.5u l=4u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ reset through the hold, long L for little leakage
-XKC arm vss cap_cmim w=11.5u l=11.5u $ 200 fF, arm rises at about 0.15 V/us
+XKC arm vss cap_cmim w=11.5u l=11.5u $ 200 fF, arm rises at about 0.3 V/us
 
-* arm is its own latch: armed cuts the comparator's tails, so kb falls and nothing can pull
-* arm down again until the next hold. Both inverters are starved, so no edge is sharp.
+* arm is its own latch: as it rises it cuts the comparator's tails, so kb falls and nothing can
+* pull arm down again until the next hold. A fast cut of the tails stalled the simulator, and
+* armedb's inverter is starved for the same reason.
 XAB1 armedb arm an1 vss sg13_lv_nmos w=0.5u l=2u ad=0.145p as=0.145p pd=1.58u ps=1.58u
 XAB2 an1 iba vss vss sg13_lv_nmos w=0.5u l=4u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ IBA/4 pull-down, armedb falls in about 1 us
 XAB3 armedb arm vdd vdd sg13_lv_pmos w=0.5u l=2u ad=0.145p as=0.145p pd=1.58u ps=1.58u
 XABC armedb vss cap_cmim w=7u l=7u $ about 75 fF
-XAA1 armed armedb vss vss sg13_lv_nmos w=0.5u l=2u ad=0.145p as=0.145p pd=1.58u ps=1.58u
-XAA2 armed armedb vdd vdd sg13_lv_pmos w=0.5u l=2u ad=0.145p as=0.145p pd=1.58u ps=1.58u
 
 * START CHARGE
 * At the release the bottom plate rises by the supply, which puts about 3 mV onto vo1, so the growth
