@@ -25,6 +25,7 @@ AREF_STEP = 0.75
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.2
 MIN_AMPLITUDE = 1e-3
+HOLD = "v(xdut.xloop.hold)"
 
 BENCH = """
 * SUPPLY AND ENABLE
@@ -187,6 +188,15 @@ def simulate(env, name, header, code, vdd, t_stop, aref_step, load_vo1=0.5e-12, 
     return measure.load_wrdata(out, ["v(vo1)", "v(vo2)", "i(vio1)", "i(vio2)", "i(vdd)"] + list(probes))
 
 
+def release_time(t, hold, vdd, after):
+    """First fall of the hold through half the supply after the time after."""
+    falls = measure.crossings(t, hold, 0.5 * vdd, rising=False)
+    falls = falls[falls > after]
+    if falls.size == 0:
+        raise BenchError(f"the hold never falls after {after * 1e3:g} ms")
+    return float(falls[0])
+
+
 def model_params(env, header, temp, vdd, name="blocks"):
     """The model's parameters from block runs of the macro at temp and vdd, in their own folder."""
     folder = Path(env["SIGNOFF_DIR"]) / name
@@ -216,7 +226,7 @@ def main():
 
     # RUN AT THE POINT
     header = header_at(env["SIGNOFF_HEADER"], temp, vdd)
-    wave = simulate(env, "osc", header, code, vdd, T_STOP, AREF_STEP)
+    wave = simulate(env, "osc", header, code, vdd, T_STOP, AREF_STEP, probes=(HOLD,))
     t = wave["time"]
     vo1 = wave["v(vo1)"]
     f = measure.frequency(t, vo1, *SETTLED)
@@ -235,9 +245,10 @@ def main():
     level = measure.average(t, vo1, *SETTLED)
     t_env, env_vo1 = measure.envelope(t, vo1, level, T_ENABLE, T_STOP)
 
-    # The envelope of the start counts from the end of vo1's common-mode step at en.
-    t_level = measure.first_reach(t, vo1, level, settled, T_ENABLE)
-    t_window, env_window = measure.window_envelope(t, vo1, 1.0 / f, t_level, T_STEP)
+    # Until the release vo1 is tied to vcm, so the start's envelope is taken from there on,
+    # and its settling time from en.
+    t_release = release_time(t, wave[HOLD], vdd, T_ENABLE)
+    t_window, env_window = measure.window_envelope(t, vo1, 1.0 / f, t_release, T_STEP)
 
     figures = {
         "f_khz": f / 1e3,
@@ -249,7 +260,7 @@ def main():
         "t90_ms": measure.t90(t_env, env_vo1, T_ENABLE, settled, T_STEP) * 1e3,
         "dip_ratio": measure.dip_ratio(t_env, env_vo1, settled, T_STEP),
         "peak_ratio": measure.peak_ratio(t_window, env_window, settled, T_STEP),
-        "settle_ms": (t_level - T_ENABLE + measure.settle_time(t_window, env_window, settled, t_level, T_STEP)) * 1e3,
+        "settle_ms": (t_release - T_ENABLE + measure.settle_time(t_window, env_window, settled, t_release, T_STEP)) * 1e3,
         "iq_ratio": measure.amplitude(t, wave["v(vo2)"], *SETTLED) / settled,
         "ripple_pct": measure.ripple(t_env, env_vo1, *SETTLED),
         "overshoot_pct": measure.overshoot(t_env, env_vo1, T_STEP, SETTLED, FINAL),

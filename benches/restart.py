@@ -6,28 +6,29 @@ from cirquad import measure
 CODE = 32
 T_EDGE = 10e-9
 # Enable pulses (start, time low): too short to empty the release delay, long enough to
-# park everything, a long stop, and one inside the hold that the long stop starts.
+# park everything, and a long stop. The last two pulses are 40 us apart, so the second falls
+# inside the hold that the first starts; the pair is judged after the second.
 PULSES = {
     "20ns": (1.2e-3, 20e-9),
     "80ns": (1.5e-3, 80e-9),
     "1us": (1.8e-3, 1e-6),
     "5us": (2.9e-3, 5e-6),
     "1ms": (4.0e-3, 1e-3),
-    "hold": (5.04e-3, 1e-6),
+    "hold": (5.94e-3, 1e-6),
 }
-T_STOP = 6.3e-3
+FIRST_OF_PAIR = 5.9e-3
+T_STOP = 7.0e-3
 REFERENCE = (0.9e-3, 1.2e-3)
-FINAL = (6.0e-3, 6.3e-3)
+FINAL = (6.7e-3, 7.0e-3)
 OFF = (4.2e-3, 4.9e-3)  # supply current with en low
 
 VCM = "v(xdut.xcore.vcm)"
 VCMQ = "v(xdut.vcmq)"
-HOLD = "v(xdut.xloop.hold)"
 
 
 def enable_points():
     points = [(0.0, 0.0), (osc.T_ENABLE, 0.0), (osc.T_ENABLE + T_EDGE, 1.0)]
-    for start, low in sorted(PULSES.values()):
+    for start, low in sorted(list(PULSES.values()) + [(FIRST_OF_PAIR, PULSES["hold"][1])]):
         points += [(start, 1.0), (start + T_EDGE, 0.0), (start + low, 0.0), (start + low + T_EDGE, 1.0)]
     return points
 
@@ -37,7 +38,7 @@ def main():
     vdd = float(env["SIGNOFF_VDD"])
     header = osc.header_at(env["SIGNOFF_HEADER"], float(env["SIGNOFF_TEMP"]), vdd)
     wave = osc.simulate(env, "restart", header, CODE, vdd, T_STOP, osc.AREF, enable=enable_points(),
-                        probes=(VCM, VCMQ, HOLD))
+                        probes=(VCM, VCMQ, osc.HOLD))
     t, vo1 = wave["time"], wave["v(vo1)"]
 
     # Every restart must come back to the amplitude before the first pulse.
@@ -51,24 +52,26 @@ def main():
     f = measure.frequency(t, vo1, *REFERENCE)
 
     figures = {"amp_before_mv": reference * 1e3, "amp_final_mv": final * 1e3}
-    starts = sorted(PULSES.values())
-    releases = measure.crossings(t, wave[HOLD], 0.5 * vdd, rising=False)
+    starts = sorted(list(PULSES.values()) + [(FIRST_OF_PAIR, 0.0)])
+    releases = measure.crossings(t, wave[osc.HOLD], 0.5 * vdd, rising=False)
     offsets = []
     for name, (start, low) in PULSES.items():
         rise = start + low
         later = [other for other, _ in starts if other > start]
         end = later[0] if later else T_STOP
-        t_level = measure.first_reach(t, vo1, level, reference, rise)
-        t_window, env_window = measure.window_envelope(t, vo1, 1.0 / f, t_level, end)
-        figures[f"peak_{name}"] = measure.peak_ratio(t_window, env_window, reference, end)
-        figures[f"settle_{name}_ms"] = (t_level - rise + measure.settle_time(
-            t_window, env_window, reference, t_level, end)) * 1e3
+        # A pulse that parks the resonator re-arms the hold, and the envelope counts from its
+        # release; one too short to do so is judged from the edge.
         released = releases[(releases > rise) & (releases < end)]
+        t_from = released[0] if released.size else rise
         if released.size:
-            offsets.append(measure.average(t, wave[VCM] - wave[VCMQ], released[0] - 1e-6, released[0]))
+            offsets.append(measure.average(t, wave[VCM] - wave[VCMQ], t_from - 1e-6, t_from))
+        t_window, env_window = measure.window_envelope(t, vo1, 1.0 / f, t_from, end)
+        figures[f"peak_{name}"] = measure.peak_ratio(t_window, env_window, reference, end)
+        figures[f"settle_{name}_ms"] = (t_from - rise + measure.settle_time(
+            t_window, env_window, reference, t_from, end)) * 1e3
         if name == "5us":
             t_env, env_vo1 = measure.envelope(t, vo1, level, rise, end)
-            figures["t90_ms"] = measure.t90(t_env, env_vo1, rise, reference, end) * 1e3
+            figures["t90_ms"] = measure.t90(t_env, env_vo1, rise, reference, t_env[-1]) * 1e3
     if not offsets:
         raise osc.BenchError("the hold never fell after a restart")
     figures["vcm_release_mv"] = max(offsets, key=abs) * 1e3

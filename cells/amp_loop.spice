@@ -156,12 +156,16 @@ XSTE sf2 ena vss vss sg13_lv_nmos w=1u l=0.5u ad=0.29p as=0.29p pd=2.58u ps=2.58
 * The integrator stays closed around int at the start level, with two floor units off, until
 * the reading first passes four fifths of the tap difference. IBC then steps to its compressed
 * operating point and the integrator is freed, so it never winds while the envelope grows.
-XKD1 kd1 iba kd2 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ IBA/4, four of the IBA diode in series
+XKD1 kd1 iba kd2 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ IBA/8, eight of the IBA diode in series
 XKD2 kd2 iba kd3 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 XKD3 kd3 iba kd4 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XKD4 kd4 iba vss vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XKD4 kd4 iba kd5 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XKD5 kd5 iba kd6 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XKD6 kd6 iba kd7 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XKD7 kd7 iba kd8 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XKD8 kd8 iba vss vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 XKP kd1 kd1 vdd vdd sg13_lv_pmos w=2u l=4u ng=4 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XKT1 kt1 kd1 vdd vdd sg13_lv_pmos w=0.5u l=4u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ IBA/16 a tail
+XKT1 kt1 kd1 vdd vdd sg13_lv_pmos w=0.5u l=4u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ IBA/32 a tail
 XKT2 kt2 kd1 vdd vdd sg13_lv_pmos w=0.5u l=4u ad=0.145p as=0.145p pd=1.58u ps=1.58u
 XKS1 kta arm kt1 vdd sg13_lv_pmos w=0.5u l=0.5u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ tails cut as arm rises
 XKS2 ktb arm kt2 vdd sg13_lv_pmos w=0.5u l=0.5u ad=0.145p as=0.145p pd=1.58u ps=1.58u
@@ -172,9 +176,9 @@ XKB2 kb rlo ktb vdd sg13_lv_pmos w=4u l=4u ad=1.16p as=1.16p pd=8.58u ps=8.58u
 XKN1 ka ka vss vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 XKN2 kb ka vss vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 XKM6 arm kb vss vss sg13_lv_nmos w=1u l=2u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ holds arm low while the reading is short of the tap, L=2u against its leakage at ff_hot
-XKM7 arm kd1 vdd vdd sg13_lv_pmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ IBA/4 charges arm once it is past
+XKM7 arm kd1 vdd vdd sg13_lv_pmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ IBA/8 charges arm once it is past
 XKR arm hold vss vss sg13_lv_nmos w=0.5u l=4u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ reset through the hold, long L for little leakage
-XKC arm vss cap_cmim w=11.5u l=11.5u $ 200 fF, arm rises at about 0.3 V/us
+XKC arm vss cap_cmim w=11.5u l=11.5u $ 200 fF, arm rises at about 0.15 V/us
 
 * arm is its own latch: as it rises it cuts the comparator's tails, so kb falls and nothing can
 * pull arm down again until the next hold. A fast cut of the tails stalled the simulator, and

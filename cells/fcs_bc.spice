@@ -61,9 +61,9 @@ XRZ cz vdd vss rhigh w=1u l=147u b=0 $ 200 kohm, zero near 2 MHz lifts the margi
 * diode on fd then makes the shunt a mirror of the follower, which moves fd's pole above the
 * crossover, and a fivefold sink raises the shunt's gm.
 XMFS fd tieb fdd vdd sg13_lv_pmos w=1u l=0.5u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ diode switched in by the hold
-XMFD fdd fdd vdd vdd sg13_lv_pmos w=0.5u l=1u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ 1:40 with MF2 at its L, 30 nA of the raised 1.2 uA
+XMFD fdd fdd vdd vdd sg13_lv_pmos w=1u l=1u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ 1:20 with MF2 at its L
 * The diode's 30 nA would shift MF1's Vgs, so a follower of 3/5 of its width takes it at MQ1's density.
-XMF1H fd qhi fds vss sg13_lv_nmos w=5.4u l=16u ad=1.566p as=1.566p pd=11.58u ps=11.58u $ the diode current at MQ1 density
+XMF1H fd qhi fds vss sg13_lv_nmos w=6.4u l=16u ad=1.856p as=1.856p pd=13.58u ps=13.58u $ the diode current at MQ1 density
 XMFT fds tie vcm vss sg13_lv_nmos w=1u l=0.5u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ in the source, so the device's gate hangs on vcm only in the hold
 XMFG gvh tie vb1 vss sg13_lv_nmos w=1u l=0.5u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ bias gate during the hold
 XMFO gvh tieb vss vss sg13_lv_nmos w=0.5u l=0.5u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ gate grounded after it

@@ -12,7 +12,7 @@ XNA3 na2 iba na3 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 XNA4 na3 iba vss vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 XPA pa pa vdd vdd sg13_lv_pmos w=2u l=8u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 XPC rt pa vdd vdd sg13_lv_pmos w=2u l=8u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XRR rt rb vss rhigh w=1u l=183.75u b=0 $ R1/4, same width as R1
+XRR rt rb vss rhigh w=1u l=165.5u b=0 $ R1/4, same width as R1
 XND1 rb rb q vss sg13_lv_nmos w=1u l=8u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ two Vgs, near vcmq like the vcmq stack
 XND2 q q vss vss sg13_lv_nmos w=1u l=8u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 

@@ -445,17 +445,6 @@ def window_envelope(t, v, period, start, stop):
     return starts, amplitudes
 
 
-def first_reach(t, v, level, tolerance, start):
-    """First time from start at which v is within tolerance of level."""
-    t, v = _signal(t, v)
-    if not (math.isfinite(level) and math.isfinite(tolerance) and tolerance > 0):
-        raise MeasurementError(f"level {level} V or tolerance {tolerance} V is not usable")
-    near = (t >= start) & (np.abs(v - level) <= tolerance)
-    if not np.any(near):
-        raise MeasurementError(f"v never comes within {tolerance:g} V of {level:g} V after {start:g} s")
-    return float(t[np.argmax(near)])
-
-
 def _settled_check(settled):
     if not (math.isfinite(settled) and settled > 0):
         raise MeasurementError(f"settled amplitude {settled} is not a positive number")

@@ -761,3 +761,116 @@ beyond the 'about 20 %' that the loop_overshoot row describes, and in a
 regime where the OTA slews. The step is now 0.6 to 0.75 V, which moves the
 amplitude by 1.28 times at each corner (osc bench at 27 C and 1.2 V, extracted
 core).
+
+Loop rebuilt with time constants from IBA
+-----------------------------------------
+The entries below were met while the loop's resistors gave way to IBA copies
+and the start moved to the common mode. Runs are the block benches and the osc
+and start benches on schematics at the corner's nominal point, unless stated.
+
+vcm buffer with C1 and C2 on it
+-------------------------------
+With the hold switches closed, about 21 pF hangs on vcm and becomes the
+buffer's dominant pole. The margin fell to 10 degrees (``vcm`` bench,
+pm_hold_deg, tt). A fivefold sink alone left 14 degrees, and a switched second
+compensation capacitor made it 1.4 degrees, because the node it slows is then
+the second pole.
+
+Fix: during the hold a diode on fd turns the shunt into a 1:40 mirror of the
+follower, which moves fd's pole above the crossover. The diode's current
+shifted the follower's Vgs by 19 mV, which would have started the resonator
+at that level, so a second follower device takes it at MQ1's current density
+through a switch in its source (a switch in its drain hung its gate on vcm and
+cost 10 degrees in normal operation). Hold margin 55, 92 and 52 degrees at tt,
+ss_cold and ff_hot; vcm moves by 3 to 5 mV between hold and run.
+
+Release kick from the vcm buffer
+--------------------------------
+Two attempts left the start 20 to 40 mV high instead of a few mV. With CF
+disconnected during the hold, its floating plate jumped when it was tied back
+and vcm spiked to 1.04 V at the release. With CF kept but tieb from a static
+inverter in the core, the hold sink was cut at once while the shunt still
+sourced 1.2 uA into a node no longer loaded by C1 and C2, and vcm spiked the
+same way.
+
+Fix: CF stays connected (margin above 50 degrees without the cut), and tieb
+comes from the release block, rising on an IBA/8 copy about 4 us after tie has
+fallen, so the hold drive fades out after the switches are open.
+
+Integrator at vdd through the hold
+----------------------------------
+int followed the start level only through RZ. The second stage's imbalance
+across 10 Mohm put int at 1.18 V through the hold, which is the cause found for
+the start-up dip (review T6); with a pseudo-resistor of a few nA it would have
+been worse. Fix: int is switched to the start level directly as well.
+
+Arming latch and the simulator
+------------------------------
+A NOR latch set by the comparator stalled ngspice ('timestep too small') at the
+arming edge, and the comparator's first stage reached only 0.66 V, at an
+inverter's threshold. Cutting the comparator's tails with a static inverter's
+sharp edge stalled it again at ff_hot, and a 1 um wide pull-down leaked enough
+at ff_hot to hold the arming node near 0.7 V.
+
+Fix: a second stage charges a 200 fF node (arm) from IBA/4 once the reading is
+past the tap. arm itself cuts the comparator's tails as it rises, so the first
+stage falls and nothing pulls arm down until the next hold. armedb comes from a
+starved inverter; the pull-down is 1/2 um.
+
+Start level from vr
+-------------------
+The integrator's settled level is 0.69, 0.71 and 0.79 V at ss_cold, tt and
+ff_hot, while vr (a Vsg below vdd) runs from 0.65 to 1.08 V and the replica
+predicts the needed IBC only within 11 to 16 units of its unit current. A start
+level 0.3 V below vr gave an envelope peak of 1.65 at ss_cold, and aref as the
+start level gave 1.66 at ff_hot (``start`` bench).
+
+Fix: a self-biased inverter's threshold (0.60, 0.76 and 0.91 V), footed off
+once the loop is armed and while disabled. Peak 1.04, 1.25 and 1.13 at tt,
+ss_cold and ff_hot.
+
+vo1-mean follower offset
+------------------------
+The gm-C follower that replaced RF had its input pair's drains at different
+levels (vdd less a Vsg on one side, vm on the other), which gave it 13.6 mV of
+systematic offset at ff_hot. It moved the preamplifier's operating point with
+the corner, and at ss_cold int sat at its rail. The reading is taken against
+the preamplifier's own mean, so its reference only has to be near vo1's DC
+level: the preamplifier now reads vcmq, and the follower and its 2.2 pF went.
+
+Output-mean follower out of saturation
+--------------------------------------
+A wide output-mean pair (16/16 um) had only 40 mV of Vgs at ff_hot, and its
+diode side left saturation with 15 mV of systematic offset. Long pairs (4/64 um)
+keep it to about 1.4 mV over the corners.
+
+Leakage against the loop's smallest currents
+--------------------------------------------
+At ff, 70 C an NMOS with its gate at vss leaks about 2.5 nA per um of width.
+Hold sinks switched off at their gates leaked 1.4 to 1.7 nA into 7 nA nodes, a
+ratio of 5. They are switched at their sources, which are pulled to vdd after
+the hold (ratio 408, ``loop_bias`` bench). A fingered NMOS diode at 8 nA a
+finger sat 44 mV above vss at ff_hot and its copies ran 78 % high, so every
+small current is a stack of the IBA diode's device instead. In the release, a
+reset PMOS fast enough to empty the delay in a few ns would leak about 5 nA
+into a 37 nA node; two in series with their midpoint grounded leak 0.1 nA. The
+kick node's pull-downs are 0.13 um long, the length that leaks least at ff.
+
+Gate capacitor tunnelling
+-------------------------
+The release's 20 x 20 um NMOS gate capacitor on the Schmitt output is high
+while the macro runs once the delay discharges rather than charges, and it
+tunnels 153 nA at tt (774 nA at ff, 70 C). The supply rose to 5.84 uA. A PMOS of
+the same size to vdd tunnels 31 nA.
+
+Pseudo-resistor in the PI network
+---------------------------------
+A single weak-inversion device in place of RZ passes current freely one way
+and saturates the other, so it charged rz to the peaks of int's ripple and the
+loop went into a limit cycle (ripple 66 %, overshoot 38 %). Two devices, one
+referred to each end, give a current odd in the voltage. The copy that takes the
+second twin's current back out of rz passed 60 % more than its diode through
+DIBL and set 36 mV across the pair; it is cascoded from the iba line, and diode
+and copy are stacks of four. Note that the old XRZ was 10.1 Mohm in the kit,
+not 20, so the zero and pole were 1.07 and 21.6 kHz; the pseudo-resistor keeps
+those.

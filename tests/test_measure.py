@@ -12,7 +12,6 @@ from cirquad.measure import (
     dip_ratio,
     envelope,
     figure,
-    first_reach,
     frequency,
     load_figures,
     load_wrdata,
@@ -510,25 +509,14 @@ def test_window_envelope_rejects_garbled_signal():
         window_envelope(t, v, PERIOD, 0.0, 100e-6)
 
 
-def test_first_reach_after_the_step():
-    t, v, _ = start_signal()
-    # The 1 us step reaches within 20 mV of 0.45 V after ln(0.45 / 0.02) us
-    assert first_reach(t, v, 0.45, 0.02, T_EN) == pytest.approx(T_EN + 1e-6 * math.log(0.45 / 0.02), abs=0.2e-6)
-
-
-def test_first_reach_never():
-    t, v, _ = start_signal()
-    with pytest.raises(MeasurementError, match="never comes within"):
-        first_reach(t, v, 0.9, 0.02, T_EN)
-
-
 @pytest.mark.parametrize("peak", [1.0, 1.5])
 def test_peak_ratio_of_start(peak):
     t, v, expected = start_signal(peak=peak)
-    t_from = first_reach(t, v, 0.45, 0.02, T_EN)
-    starts, env = window_envelope(t, v, PERIOD, t_from, 1.5e-3)
+    # From the release, after the common-mode step
+    starts, env = window_envelope(t, v, PERIOD, T_RELEASE, 1.5e-3)
     ratio = peak_ratio(starts, env, 0.03, 1.5e-3)
-    assert ratio == pytest.approx(expected, rel=0.01)
+    # Windows fixed in time read the top of the envelope within a few per cent
+    assert ratio == pytest.approx(expected, rel=0.03)
     assert expected == pytest.approx(peak, abs=0.25)
 
 
