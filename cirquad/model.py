@@ -16,17 +16,23 @@ AREF = 0.6
 T_ENABLE = 10e-6
 K_OVER_Q = 8.617333262e-5
 
-# Loop values that the block runs do not reach, from the amp_loop and pi_ota schematics
+# Loop values that the block runs do not reach, from the amp_loop, preamp and pi_ota schematics
 DESIGN = {
-    "tf": 10e6 * 2e-12,
-    "tm": 20e6 * 3e-12,
+    "cm": 4.5e-12,                      # preamplifier's mean follower, into XCM
+    "kmt": 1 / 32,                      # and its tail over IBA
     "ch": 3.01e-12,
-    "rz": 20e6,
+    "hold_sink": 20.0,
+    "kz": 0.01,                         # pseudo-resistor, G UT over IBA, 0.8 of IBA/80 in the kit
     "cp": 0.72e-12,
     "cint": 15e-12,
-    "ito": 34e-9,
-    "hold_sink": 20.0,
+    "kto": 1 / 8,                       # OTA first-stage tails over IBA
+    "flarm": 0.75,                      # IBC floor before arming, 6 of its 8 units
+    "karm": 0.8,                        # arming tap, a share of the tap difference
+    "ck": 26e-15,                       # start charge capacitor onto vo1
 }
+
+
+FCS_C_TAIL = 2.0                        # FCS-C's tail over IBC, XMCT over XMCB
 
 
 class ModelError(RuntimeError):
@@ -51,13 +57,15 @@ def probe_levels(env):
         text.append((ROOT / "cells" / "core.spice").read_text())
     loop = (ROOT / "cells" / "amp_loop.spice").read_text()
     loop = _replace_once(loop, ".subckt amp_loop vdd vss vo1 vcmq aref ibl iba ibb ibc en ena tie tieb\n",
-                         ".subckt amp_loop vdd vss vo1 vcmq aref ibl iba ibb ibc en ena tie tieb vm h1 h2 int enrel\n", "amp_loop")
-    loop = _replace_once(loop, "XREL vdd vss en ", "XREL vdd vss enrel ", "amp_loop")
+                         ".subckt amp_loop vdd vss vo1 vcmq aref ibl iba ibb ibc en ena tie tieb h1 h2 int enrel\n",
+                         "amp_loop")
+    loop = _replace_once(loop, "XREL vdd vss en iba ena hold holdb tie tieb kick release",
+                         "XREL vdd vss enrel iba ena hold holdb tie tieb kick release", "amp_loop")
     top = (ROOT / "cells" / "cirquad.spice").read_text()
     top = _replace_once(top, "vo1 vo2 io1 io2\n",
-                        "vo1 vo2 io1 io2 vcmq iba ibb iba_d ibb_d ibc_l ibc vm h1 h2 int enrel\n", "cirquad")
+                        "vo1 vo2 io1 io2 vcmq iba ibb iba_d ibb_d ibc_l ibc h1 h2 int enrel\n", "cirquad")
     top = _replace_once(top, "iba ibb ibv ibl trim_dac", "iba_d ibb_d ibv ibl trim_dac", "cirquad")
-    top = _replace_once(top, "ibc en ena tie tieb amp_loop", "ibc_l en ena tie tieb vm h1 h2 int enrel amp_loop", "cirquad")
+    top = _replace_once(top, "ibc en ena tie tieb amp_loop", "ibc_l en ena tie tieb h1 h2 int enrel amp_loop", "cirquad")
     return text + [loop, top]
 
 
@@ -85,7 +93,7 @@ Bplace place 0 V=v(step)-1
 Vnorm norm 0 dc 1
 {bits}
 
-XDUT vdd 0 en ibias aref t0 t1 t2 t3 t4 t5 vo1 vo2 io1 io2 vcmq iba ibb iba_d ibb_d ibc_l ibc vm h1 h2 int enrel cirquad
+XDUT vdd 0 en ibias aref t0 t1 t2 t3 t4 t5 vo1 vo2 io1 io2 vcmq iba ibb iba_d ibb_d ibc_l ibc h1 h2 int enrel cirquad
 
 * FORCED RESONATOR NODES
 Vd1 vd1 0 dc 0 ac 0
@@ -106,14 +114,7 @@ Vsibc ibc_l ibc 0
 * LOOP NODES
 * Each is pulled toward its target through a conductance that the walk moves between 1 pS
 * (free) and 1 S (held). A hold node's target is the other hold node, which sits at the same
-* level within the followers' mismatch, so no level has to be known before the sweep. vm is
-* held at vcmq through a filter, which keeps vcmq's own 2 % of vo1 off the preamplifier's
-* reference at f0.
-Bvq vq 0 V=v(vcmq)
-Rvq vq vqf 1e6
-Cvq vqf 0 1
-Bfvm vm fvm I=exp({gvm})*(v(vm)-v(vqf))
-Vfvm fvm 0 0
+* level within the followers' mismatch, so no level has to be known before the sweep.
 Bfh1 h1 fh1 I=exp({gh1})*(v(h1)-v(h2)-v(norm)*{oh1}-{wtap}*(v(xdut.xloop.rhi)-v(xdut.xloop.rlo))
 + -{wgate}*{gain}*(v(vo1)-v(vcmq)))
 Vfh1 fh1 0 0
@@ -161,7 +162,9 @@ GATE_GAIN = 3.0                         # h2's move over vo1's, see the follower
 AREF_RAISED = 1.5                       # aref while the followers are swept, V
 INT_FREE = 0.15                         # int for the first sweeps, near where it rests with vo1 still, V
 INT_HELD = 0.6                          # int for the follower and OTA sweeps, V
+INT_LOOP = 1.0                          # int near where the loop runs it at 30 mV, V
 B_HELD = 0.4                            # b until the OTA balance, between its rails, V
+ARM_LIFT = 0.1                          # h1 over h2 that arms the loop, above the arming tap at every corner, V
 
 # A switch of the DAC passes from off to on within 5 to 30 mV of its bit line, between 0.43
 # and 0.60 V over the corners and samples, and the bias lines jump there. t5 adds half of
@@ -174,7 +177,7 @@ MSB_SWITCH_STEP = 0.0025
 BIT_STEP = 0.15                         # outside the window
 
 WALK_CODES = [0, FIT_CODE, 33, 35, 39, 47, 63]      # each adds one weight to the one before
-STIMULI = ["t0", "t1", "t2", "t3", "t4", "t5", "d1", "d2", "trk", "gvm", "gh1", "oh1", "wtap", "wgate", "gh2",
+STIMULI = ["t0", "t1", "t2", "t3", "t4", "t5", "d1", "d2", "trk", "gh1", "oh1", "wtap", "wgate", "gh2",
            "oh2", "gint", "vint", "gb", "vb", "vref"]
 
 
@@ -271,15 +274,19 @@ def _pair_sweeps(walk, suffix, step):
 
 
 def walk_plan(vdd):
-    walk = Walk(**bit_levels(0, vdd), d1=0.0, d2=0.0, trk=0.0, gvm=OFF, gh1=OFF, oh1=0.0, wtap=0.0, wgate=0.0,
+    walk = Walk(**bit_levels(0, vdd), d1=0.0, d2=0.0, trk=0.0, gh1=OFF, oh1=0.0, wtap=0.0, wgate=0.0,
                 gh2=OFF, oh2=0.0, gint=OFF, vint=INT_FREE, gb=OFF, vb=B_HELD, vref=AREF)
 
-    # RELEASE AND START
+    # RELEASE, ARMING AND START
     # The start run passes the release at state 0, where int and b are free, because the
-    # hold sets them there. The sweep begins at state 1, where both are held: free, they
-    # drift in the OTA's high-gain region for a millisecond after the release, and Newton
-    # could not reach the operating point from a state taken 0.3 ms after it.
-    walk.to(1, gint=ON, gb=ON)
+    # hold sets them there. int and b are then held: free, they drift in the OTA's high-gain
+    # region for a millisecond after the release, and Newton could not reach the operating
+    # point from a state taken 0.3 ms after it.
+    # With vo1 still the reading never reaches the arming tap, and the arming latch's jump
+    # stopped Newton in the sweep, so the start run arms the loop at state 1 by lifting h1.
+    # The latch holds itself from then on, and the sweep begins at state 2.
+    walk.to(1, "arm", gint=ON, gb=ON, gh1=ON, oh1=ARM_LIFT)
+    walk.to(1, gh1=OFF, oh1=0.0)
     walk.mark("start")
 
     # CODE 0 AND THE FIT CODE
@@ -294,6 +301,16 @@ def walk_plan(vdd):
     walk.mark(f"code{FIT_CODE}")
     _pair_sweeps(walk, "", FIT_STEP)
 
+    # FCS-C AT THE LOOP'S IBC
+    # With int at INT_FREE IBC sits on its floor, well below where the loop runs it, and
+    # FCS-C's pair leaves weak inversion on the way up, so FCS-B is swept once more with int
+    # raised.
+    walk.move(0.04, vint=INT_LOOP)
+    walk.to(3, d1=-PAIR_SPAN)
+    walk.to(round(2 * PAIR_SPAN / FIT_STEP), "c", d1=PAIR_SPAN)
+    walk.to(3, d1=0.0)
+    walk.move(0.04, vint=INT_FREE)
+
     # R1: FCS-A's input held
     walk.to(1, trk=1.0)
     walk.to(2, d1=-0.06)
@@ -302,12 +319,10 @@ def walk_plan(vdd):
     walk.to(1, trk=0.0)
     walk.mark("fit")
 
-    # PREAMPLIFIER: vm held, vo1 swept
-    walk.to(HOLD_STEPS, gvm=ON)
+    # PREAMPLIFIER: vo1 swept against vcmq
     walk.move(LOOP_STEP, d1=-0.1)
     walk.to(10, "pre", d1=0.1)
     walk.move(LOOP_STEP, d1=0.0)
-    walk.mark("held")
 
     # FOLLOWERS: each hold node swept about the other, int held
     # aref, which feeds only the tap string, is raised meanwhile, which gives the tap
@@ -377,9 +392,11 @@ SWEEP_COLUMNS = ["i(vsvo1)", "i(vsvo2)", "v(vo1)", "v(vo2)", "v(vcmq)", "v(xdut.
 SETTLE_CHUNK = 100e-6                   # s
 SETTLE_CHUNKS = 30                      # at most, at each settled state
 STILL = 2e-3                            # summed move of the slow nodes over the last chunk, V
-SLOW_NODES = ["v(xdut.xloop.b)", "v(h1)", "v(h2)", "v(xdut.xloop.om)", "v(vm)"]
+SLOW_NODES = ["v(xdut.xloop.b)", "v(h1)", "v(h2)", "v(xdut.xloop.om)"]
 T_LIMIT = 8e-3                          # the start run's transient, beyond every chunk
-RELEASE_COLUMNS = ["v(xdut.xloop.hold)", "v(int)", "i(vsibc)", "v(en)", "v(xdut.xloop.xota.rz)"]
+ARM_LIMIT = 50e-6                       # arming after the release at most, s
+RELEASE_COLUMNS = ["v(xdut.xloop.hold)", "v(int)", "i(vsibc)", "v(en)", "v(xdut.xloop.xota.rz)",
+                   "v(xdut.xcore.vcm)", "v(vcmq)"]
 AC_FIGURES = ["y11_re", "y11_im", "y21_re", "y21_im", "i22_re", "i22_im", "pre_gain"]
 NEWTON_ONLY = "optran 1 0 0 0 0 0"     # plain Newton, no gmin or source stepping, no transient
 
@@ -391,15 +408,23 @@ STACK_TIE = f"Rstack {RELEASE_STACK} 0 1e9\n"
 
 
 def start_control(walk, vdd):
-    """The transient from the enable edge to the release, then on at the walk's first state and
-    at the fit state, each settled and written."""
+    """The transient from the enable edge to the release, on until the loop is armed, then on
+    at the walk's first state and at the fit state, each settled and written."""
     release_state = 0
     lines = [f"alter rstep = {release_state + 1}",
              # holdb is low from the start until the release, and reaches 90 % about 1.6 us after
              # hold has crossed half the supply.
              f"stop when v(xdut.xloop.holdb) > {0.9 * vdd:g}",
              f"tran 2u {T_LIMIT:g}",
-             "wrdata release.txt " + " ".join(RELEASE_COLUMNS)]
+             "wrdata release.txt " + " ".join(RELEASE_COLUMNS),
+
+             # ARMING
+             f"alter rstep = {walk.marks['arm'][1] + 1}",
+             "delete all",
+             f"stop when v(xdut.xloop.armedb) < {0.1 * vdd:g}",
+             "resume",
+             "let armed = time[length(time) - 1]",
+             "echo armed_at = $&armed"]
 
     # SETTLING
     # Each state is run on in chunks until the slow nodes rest, because Newton reaches the
@@ -432,9 +457,8 @@ def admittance_control(walk):
     """The two AC runs at f0, from the fit state's node sets.
 
     y22 comes from the second run with both nodes driven (vo2 a quarter period ahead), less
-    y21 from the first, because x takes no current from vm, the only change. The
-    preamplifier's gain is taken against its own input, vo1 - vm, because the forced vo1
-    also carries what vcmq picks up from vo1 and vo2."""
+    y21 from the first. The preamplifier's gain is taken against its own input, vo1 - vcmq,
+    because the forced vo1 also carries what vcmq picks up from vo1 and vo2."""
     lines = [NEWTON_ONLY,
              f"alter rstep = {walk.marks['fit'][0] + 1}",
              "alter @vd1[acmag] = 1",
@@ -444,16 +468,15 @@ def admittance_control(walk):
                   f"let {name}_im = imag({expression})",
                   f"echo {name}_re = $&{name}_re",
                   f"echo {name}_im = $&{name}_im"]
-    lines += [f"alter rstep = {walk.marks['held'][0] + 1}",
+    lines += ["let pre_gain = abs(v(xdut.xloop.o) / (v(vo1) - v(vcmq)))",
+              "echo pre_gain = $&pre_gain",
               "alter @vd2[acmag] = 1",
               "alter @vd2[acphase] = 90",
               f"ac lin 1 {F0:g} {F0:g}",
               "let i22_re = real(i(vsvo2))",
               "let i22_im = imag(i(vsvo2))",
               "echo i22_re = $&i22_re",
-              "echo i22_im = $&i22_im",
-              "let pre_gain = abs(v(xdut.xloop.o) / (v(vo1) - v(vm)))",
-              "echo pre_gain = $&pre_gain"]
+              "echo i22_im = $&i22_im"]
     return "\n".join(lines)
 
 
@@ -493,13 +516,9 @@ def captured(path):
 
 
 def node_sets(nodes):
-    """.nodeset lines from a written state.
-
-    The walk's place is left out, because the held run starts from the fit state's sets at
-    another place. The filter node takes vcmq's value, because its 1 F keeps its starting
-    value through the transient, while at DC it sits at vcmq."""
+    """.nodeset lines from a written state, with the walk's place left out, because each held
+    run starts from its state's sets at another place."""
     kept = {name: value for name, value in nodes.items() if "#" not in name and name not in ("step", "place")}
-    kept["vqf"] = nodes["vcmq"]
     return "".join(f".nodeset v({name})={value:.9g}\n" for name, value in sorted(kept.items()))
 
 
@@ -564,15 +583,19 @@ def run_ngspice(folder, runs):
     text = _ngspice(folder, "start", runs.start())
     try:
         release_time = float(load_wrdata(folder / "release.txt", RELEASE_COLUMNS)["time"][-1])
-        settling = load_figures(folder / "start.log", ["start_chunks", "start_moved", "fit_chunks", "fit_moved"])
+        settling = load_figures(folder / "start.log",
+                                ["armed_at", "start_chunks", "start_moved", "fit_chunks", "fit_moved"])
     except MeasurementError as error:
         raise ModelError(str(error)) from None
-    # Each stop of the start run is reported as an interruption: the release, then every chunk
+    # Each stop of the start run is reported as an interruption: the release, the arming, then
+    # every chunk
     stops = len(re.findall(r"condition met: stop", text))
-    if stops != 1 + settling["start_chunks"] + settling["fit_chunks"]:
-        raise ModelError(f"start run in {folder}: {stops} stops, not the release and every chunk")
+    if stops != 2 + settling["start_chunks"] + settling["fit_chunks"]:
+        raise ModelError(f"start run in {folder}: {stops} stops, not the release, the arming and every chunk")
     states = {}
-    written = release_time
+    written = settling["armed_at"]
+    if not release_time < written < release_time + ARM_LIMIT:
+        raise ModelError(f"start run in {folder}: armed at {written:g} s, release at {release_time:g} s")
     for name in ("start", "fit"):
         moved = settling[f"{name}_moved"]
         if not moved <= STILL:
@@ -673,7 +696,8 @@ def gate_slope(o, h, current, sink, source_slope, ut):
 
 
 def release(run, vdd, enable=T_ENABLE):
-    """Release time after the enable edge, and the integrator capacitor and int 2 us before it."""
+    """Release time after the enable edge, and the integrator capacitor, int and vcm less vcmq
+    2 us before it."""
     t = np.asarray(run["time"], float)
     hold = np.asarray(run["v(xdut.xloop.hold)"], float)
     high = np.nonzero((t > enable) & (hold > vdd / 2))[0]
@@ -688,7 +712,8 @@ def release(run, vdd, enable=T_ENABLE):
     # second stage's replica bias puts it, so the two differ until the release.
     return {"trel": t_release - enable,
             "vst": float(np.interp(t_release - 2e-6, t, run["v(xdut.xloop.xota.rz)"])),
-            "vih": float(np.interp(t_release - 2e-6, t, run["v(int)"]))}
+            "vih": float(np.interp(t_release - 2e-6, t, run["v(int)"])),
+            "vcmh": float(np.interp(t_release - 2e-6, t, run["v(xdut.xcore.vcm)"] - run["v(vcmq)"]))}
 
 
 def crossing(x, y):
@@ -824,11 +849,18 @@ def extract(folder, temp, vdd):
     fio2 = fit_tanh(drive_b(b), b["i(vio2)"], ut)
     p["kio2"] = -fio2["i"] / fb["i"]
     ibw = fb["i"] * np.tanh((drive_b(b) - fb["x0"]) / (2 * fb["n"] * ut))
-    fc = fit_tanh(b["v(xdut.xcore.w)"] - b["v(vcmq)"], ibw, ut, span=0.06)
-    ibc_sweep = float(np.median(b["i(vsibc)"]))
-    p["kc"] = fc["i"] / ibc_sweep
-    p["nc"] = fc["n"]
-    p["offc"] = fc["x0"]
+    # w swings too little for a fit to tell FCS-C's tail from its slope factor, so the tail
+    # is taken as the device ratio and the slope factor from the fitted slope.
+    fits = []
+    for pair in (b, part("c")):
+        ibw = fb["i"] * np.tanh((drive_b(pair) - fb["x0"]) / (2 * fb["n"] * ut))
+        fc = fit_tanh(pair["v(xdut.xcore.w)"] - pair["v(vcmq)"], ibw, ut, span=0.06)
+        ibc = float(np.median(pair["i(vsibc)"]))
+        tail = FCS_C_TAIL * ibc
+        fits.append((ibc, {"i": tail, "n": fc["n"] * tail / fc["i"]}))
+        if pair is b:
+            p["offc"] = fc["x0"]
+    p.update(bias_law("c", fits, fits[1][0]))
     p["kbw"] = 1.0
 
     # R1, with every other DC load on vo1
@@ -853,7 +885,7 @@ def extract(folder, temp, vdd):
     fp = fit_tanh(drive_b(pre), pre["v(xdut.xloop.o)"], ut)
     p["gpre"] = scalars["pre_gain"]
     p["npre"] = fp["n"]
-    p["opre"] = point("held")["v(xdut.xloop.o)"]
+    p["opre"] = point("fit")["v(xdut.xloop.o)"]
 
     # FOLLOWERS
     for k, name in ((1, "h1"), (2, "h2")):
@@ -895,6 +927,8 @@ def extract(folder, temp, vdd):
         p.update(release(load_wrdata(folder / "release.txt", RELEASE_COLUMNS), vdd))
     except MeasurementError as error:
         raise ModelError(str(error)) from None
+    # The start run releases at code 0, and the delay is an IBA copy's I t / C
+    p["trel"] *= codes[0]["i(vsiba)"] / iba
 
     # SUPPLY
     p["idd0"] = -at["i(vdd)"] - iba - ibb - at["i(vsibc)"] - pin

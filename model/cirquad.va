@@ -10,7 +10,7 @@
 module cirquad(vdd, vss, en, ibias, aref, t0, t1, t2, t3, t4, t5, vo1, vo2, io1, io2);
     inout vdd, vss, en, ibias, aref, t0, t1, t2, t3, t4, t5, vo1, vo2, io1, io2;
     electrical vdd, vss, en, ibias, aref, t0, t1, t2, t3, t4, t5, vo1, vo2, io1, io2;
-    electrical vq, w, vm, om, h1, h2, ci, int, rel;
+    electrical vq, w, om, h1, h2, ci, int, rel, arm;
 
     // TRIM DAC, currents per ampere into ibias
     parameter real rin = 5e6;             // ibias pin, its voltage over its current
@@ -45,8 +45,11 @@ module cirquad(vdd, vss, en, ibias, aref, t0, t1, t2, t3, t4, t5, vo1, vo2, io1,
     parameter real nlb = 0.0;
     parameter real offb = 0.0;
     parameter real kbw = 1.0;             // FCS-B copy into w over the copy into x
-    parameter real kc = 2.0;              // FCS-C tail over IBC
+    parameter real ibc0 = 7.5e-7;
+    parameter real kc = 2.0;              // FCS-C tail over IBC at ibc0
+    parameter real klc = 0.0;
     parameter real nc = 1.3;
+    parameter real nlc = 0.0;
     parameter real offc = 0.0;
     parameter real taux = 0.0;            // delay of the x current, phase error at f0 over w0
     parameter real kio1 = 1.0;            // io1 replica over the FCS-A tail, signed
@@ -60,18 +63,19 @@ module cirquad(vdd, vss, en, ibias, aref, t0, t1, t2, t3, t4, t5, vo1, vo2, io1,
     parameter real g2 = 1e-9;             // output conductance at vo2
     parameter real vcmq0 = 0.45;          // analog ground level
     parameter real vcmoff = 0.0;          // vcm - vcmq
+    parameter real vcmh = 0.0;            // and during the hold, with the vcm buffer raised
     parameter real tq = 1e-6;             // vcmq rise time constant after en
 
-    // PREAMPLIFIER
-    parameter real tf = 20e-6;            // RF CF, mean of vo1 at the preamplifier's reference input
+    // PREAMPLIFIER, referred to vcmq
     parameter real gpre = 3.0;            // small-signal gain at f0
     parameter real npre = 1.3;            // slope factor of its pair, sets the compression
     parameter real opre = 0.9;            // output DC level
-    parameter real tm = 60e-6;            // RM CM, mean of the output
+    parameter real cm = 4.5e-12;          // mean of the output, a gm-C follower
+    parameter real kmt = 0.03125;         // its tail over IBA
 
     // DETECTOR FOLLOWERS
     parameter real ch = 3e-12;            // hold capacitors
-    parameter real isf = 6e-9;            // sink current
+    parameter real isf = 6e-9;            // sink current at iba0
     parameter real nf = 1.1;              // slope factor seen from the source
     parameter real ng = 1.3;              // and from the gate
     parameter real vgs1 = 0.3;            // Vgs of follower 1 at isf
@@ -82,9 +86,9 @@ module cirquad(vdd, vss, en, ibias, aref, t0, t1, t2, t3, t4, t5, vo1, vo2, io1,
     parameter real ktap = 0.0613;         // tap difference over aref
     parameter real vtap = 0.0;            // PTAT part taken off the tap difference
     parameter real voff = 0.0;            // balance offset of the OTA, referred to h1 - h2
-    parameter real gmo = 2.5e-7;          // first-stage transconductance
-    parameter real ito = 34e-9;           // first-stage tail, its output limit
-    parameter real rz = 20e6;
+    parameter real gmo = 2.5e-7;          // first-stage transconductance at iba0
+    parameter real kto = 0.125;           // first-stage tail over IBA, its output limit
+    parameter real kz = 0.01;             // pseudo-resistor in place of RZ, G UT over IBA
     parameter real cp = 0.72e-12;
     parameter real cint = 15e-12;
 
@@ -96,19 +100,27 @@ module cirquad(vdd, vss, en, ibias, aref, t0, t1, t2, t3, t4, t5, vo1, vo2, io1,
     parameter real vw = 0.05;             // steering slope, V per e-fold
 
     // START SEQUENCE
-    parameter real vst = 0.5;             // integrator capacitor during the hold
-    parameter real vih = 1.1;             // int during the hold
-    parameter real trel = 80e-6;          // release after en rises
+    parameter real vst = 0.5;             // integrator capacitor until armed
+    parameter real vih = 1.1;             // int until armed
+    parameter real trel = 80e-6;          // release after en rises, at iba0
+    parameter real ck = 26e-15;           // start charge onto vo1, from the kick edge
+    parameter real karm = 0.8;            // arming tap over the tap difference
+    parameter real flarm = 0.75;          // IBC floor before arming over the floor after
     parameter real idd0 = 4.5e-6;         // supply current besides the bias lines
 
-    real half, ens, hold, ut, iin, iba, ibb, ibc, ita, itb, itc;
-    real ia, ib, ibw, vin, o, i1, no, ix, la, lb, nae, nbe;
+    real half, ens, hold, tie, kick, armed, armb, reading, latch, ut, iin, iba, ibb, ibc, ita, itb, itc;
+    real ia, ib, ibw, vin, o, i1, no, ix, la, lb, lc, nae, nbe, nce, scale, tap;
 
     analog begin
         ut = $vt;
         half = 0.5 * V(vdd, vss);
         ens = `LEVEL(V(en, vss), half);
         hold = 1.0 - 1.0 / (1.0 + limexp(-(V(rel, vss) - 0.6) / 0.01));
+        // The kick follows the hold switches' opening by a few microseconds.
+        kick = ens / (1.0 + limexp(-(V(rel, vss) - 0.64) / 0.01));
+        tie = ens * hold;
+        armed = V(arm, vss);
+        armb = 1.0 - armed;
 
         // TRIM DAC
         iin = V(ibias, vss) / rin;
@@ -119,20 +131,24 @@ module cirquad(vdd, vss, en, ibias, aref, t0, t1, t2, t3, t4, t5, vo1, vo2, io1,
         ibb = ens * iin * (b64 + b0 * `LEVEL(V(t0, vss), half) + b1 * `LEVEL(V(t1, vss), half)
             + b2 * `LEVEL(V(t2, vss), half) + b3 * `LEVEL(V(t3, vss), half)
             + b4 * `LEVEL(V(t4, vss), half) + b5 * `LEVEL(V(t5, vss), half));
+        scale = max(iba, 1e-3 * iba0) / iba0;
 
         // ANALOG GROUND
         I(vq, vss) <+ (V(vq, vss) - ens * vcmq0) / 1e6;
         I(vq, vss) <+ ddt(tq / 1e6 * V(vq, vss));
 
         // IBC FROM THE INTEGRATOR
-        ibc = ens * iba * ibb / iab0 * (ibcfl + ibcst / (1.0 + limexp(-(V(int, vss) - vmid) / vw)));
+        ibc = ens * iba * ibb / iab0 * (ibcfl * (flarm + (1.0 - flarm) * armed)
+            + ibcst / (1.0 + limexp(-(V(int, vss) - vmid) / vw)));
         la = ln(max(iba, 0.05 * iba0) / iba0);
         lb = ln(max(ibb, 0.05 * ibb0) / ibb0);
         ita = (ka + kla * la) * iba;
         itb = (kb + klb * lb) * ibb;
         nae = na + nla * la;
         nbe = nb + nlb * lb;
-        itc = kc * ibc;
+        lc = ln(max(ibc, 0.05 * ibc0) / ibc0);
+        itc = (kc + klc * lc) * ibc;
+        nce = nc + nlc * lc;
 
         // FCS-B INTO x AND w
         ib = itb * tanh((V(vo1, vq) - offb) / (2.0 * nbe * ut));
@@ -140,7 +156,7 @@ module cirquad(vdd, vss, en, ibias, aref, t0, t1, t2, t3, t4, t5, vo1, vo2, io1,
         ix = ib - taux * ddt(ib);
 
         // FCS-C, THE INVERSE AT w
-        I(w, vq) <+ itc * tanh((V(w, vq) - offc) / (2.0 * nc * ut)) - ibw;
+        I(w, vq) <+ itc * tanh((V(w, vq) - offc) / (2.0 * nce * ut)) - ibw;
         I(w, vq) <+ 1e-9 * V(w, vq) + 1e-15 * ddt(V(w, vq));
 
         // FCS-A INTO vo1
@@ -152,35 +168,52 @@ module cirquad(vdd, vss, en, ibias, aref, t0, t1, t2, t3, t4, t5, vo1, vo2, io1,
         I(vo1, vss) <+ (1.0 - ens) * 1e-5 * V(vo1, vss);
         I(vo2, vss) <+ (1.0 - ens) * 1e-5 * V(vo2, vss);
 
+        // START FROM THE COMMON MODE: both nodes tied to vcm, then a charge step onto vo1
+        I(vo1, vss) <+ tie * 1e-5 * (V(vo1, vq) - vcmh);
+        I(vo2, vss) <+ tie * 1e-5 * (V(vo2, vq) - vcmh);
+        I(vo1, vss) <+ ddt(ck * (V(vo1, vss) - kick * V(vdd, vss)));
+
         // CURRENT OUTPUTS
         I(io1, vss) <+ -kio1 * ita * tanh((V(vq, vo2) - offio1) / (2.0 * nae * ut));
         I(io2, vss) <+ -kio2 * ib;
 
         // PREAMPLIFIER
-        I(vm, vss) <+ (V(vm, vo1)) / 1e6 + ddt(tf / 1e6 * V(vm, vss));
-        vin = (1.0 - hold) * V(vo1, vm);
+        // The mean follower's pair is a weak-inversion NMOS pair like the gain pair, so it
+        // takes npre as its slope factor.
+        vin = (1.0 - hold) * V(vo1, vq);
         o = ens * (opre - gpre * 2.0 * npre * ut * tanh(vin / (2.0 * npre * ut))) + (1.0 - ens) * V(vdd, vss);
-        I(om, vss) <+ (V(om, vss) - o) / 1e6 + ddt(tm / 1e6 * V(om, vss));
-        I(om, vss) <+ hold * 1e-3 * (V(om, vss) - o);
+        I(om, vss) <+ ddt(cm * V(om, vss)) - ens * kmt * iba * tanh((o - V(om, vss)) / (2.0 * npre * ut));
+        I(om, vss) <+ (hold + (1.0 - ens)) * 1e-3 * (V(om, vss) - o) + 1e-12 * V(om, vss);
 
         // DETECTOR FOLLOWERS
         I(h1, vss) <+ ddt(ch * V(h1, vss)) - isf * limexp(((o - opre) / ng - (V(h1, vss) - opre + vgs1) / nf) / ut)
-            + ens * isf * (1.0 + (hold_sink - 1.0) * hold) + 1e-12 * V(h1, vss);
+            + ens * scale * isf * (1.0 + (hold_sink - 1.0) * hold) + 1e-12 * V(h1, vss);
         I(h2, vss) <+ ddt(ch * V(h2, vss)) - isf * limexp(((V(om, vss) - opre) / ng - (V(h2, vss) - opre + vgs2) / nf) / ut)
-            + ens * isf * (1.0 + (hold_sink - 1.0) * hold) + 1e-12 * V(h2, vss);
+            + ens * scale * isf * (1.0 + (hold_sink - 1.0) * hold) + 1e-12 * V(h2, vss);
+
+        // ARMING LATCH
+        // arm rises once the reading passes the arming tap and then holds itself until the
+        // next hold.
+        tap = ktap * V(aref, vss) - vtap;
+        reading = 1.0 / (1.0 + limexp(-(V(h1, h2) - karm * tap) / 0.002));
+        latch = 1.0 / (1.0 + limexp(-(V(arm, vss) - 0.5) / 0.03));
+        I(arm, vss) <+ (V(arm, vss) - ens * (1.0 - hold) * (1.0 - (1.0 - reading) * (1.0 - latch))) / 1e6
+            + ddt(1e-12 * V(arm, vss));
 
         // PI INTEGRATOR
-        no = ito / (2.0 * ut * gmo);
-        i1 = ens * (1.0 - hold) * ito * tanh((V(h1, h2) - ktap * V(aref, vss) + vtap - voff) / (2.0 * no * ut));
+        // Tails and the pseudo-resistor follow IBA. Until armed the tails are cut and the
+        // integrator and int are tied to the start level.
+        no = kto * iba0 / (2.0 * ut * gmo);
+        i1 = ens * armed * kto * iba * tanh((V(h1, h2) - tap - voff) / (2.0 * no * ut));
         I(int, vss) <+ -i1;
-        I(int, ci) <+ V(int, ci) / rz + ddt(cp * V(int, ci));
+        I(int, ci) <+ 0.5 * kz * scale * iba0 * (limexp(V(int, ci) / ut) - limexp(-V(int, ci) / ut)) + ddt(cp * V(int, ci));
         I(ci, vss) <+ ddt(cint * V(ci, vss));
-        I(ci, vss) <+ (hold + (1.0 - ens)) * 1e-5 * (V(ci, vss) - vst);
-        I(int, vss) <+ (hold + (1.0 - ens)) * 1e-5 * (V(int, vss) - vih);
+        I(ci, vss) <+ (armb + (1.0 - ens)) * 1e-5 * (V(ci, vss) - vst);
+        I(int, vss) <+ (armb + (1.0 - ens)) * 1e-5 * (V(int, vss) - vih);
         I(int, vss) <+ 1e-6 * (`SOFTPLUS(V(int, vdd)) - `SOFTPLUS(-V(int, vss)));
 
-        // RELEASE DELAY, reset at once by en low
-        I(rel, vss) <+ (V(rel, vss) - ens) / 1e6 + ddt(trel / ln(1.0 / 0.4) / 1e6 * V(rel, vss));
+        // RELEASE DELAY, I t / C from an IBA copy, reset at once by en low
+        I(rel, vss) <+ (V(rel, vss) - ens) / 1e6 + ddt(trel / scale / ln(1.0 / 0.4) / 1e6 * V(rel, vss));
         I(rel, vss) <+ (1.0 - ens) * 1e-3 * V(rel, vss);
 
         // SUPPLY

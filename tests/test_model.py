@@ -71,8 +71,10 @@ def test_probe_levels_keep_the_device_order(tmp_path):
     loop, top = model.probe_levels({"SIGNOFF_NETLIST": str(netlist)})
     assert instances(loop) == instances((CELLS / "amp_loop.spice").read_text())
     assert instances(top) == instances((CELLS / "cirquad.spice").read_text())
-    assert "XREL vdd vss enrel " in loop
-    assert top.splitlines()[0].endswith("vcmq iba ibb iba_d ibb_d ibc_l ibc vm h1 h2 int enrel")
+    assert "XREL vdd vss enrel iba ena hold holdb tie tieb kick release" in loop
+    assert loop.splitlines()[0].endswith(" tie tieb h1 h2 int enrel")
+    assert top.splitlines()[0].endswith("vcmq iba ibb iba_d ibb_d ibc_l ibc h1 h2 int enrel")
+    assert "ibc_l en ena tie tieb h1 h2 int enrel amp_loop" in top
 
 
 def test_probe_levels_add_the_core_when_it_is_not_drawn(tmp_path):
@@ -162,7 +164,7 @@ def test_bias_law_needs_two_currents():
 # WALK
 
 def start_state(vdd=1.2):
-    return dict(model.bit_levels(0, vdd), d1=0.0, d2=0.0, trk=0.0, gvm=model.OFF, gh1=model.OFF, oh1=0.0,
+    return dict(model.bit_levels(0, vdd), d1=0.0, d2=0.0, trk=0.0, gh1=model.OFF, oh1=0.0,
                 wtap=0.0, wgate=0.0, gh2=model.OFF, oh2=0.0, gint=model.OFF, vint=0.6, gb=model.OFF,
                 vb=model.B_HELD, vref=model.AREF)
 
@@ -250,7 +252,7 @@ def test_walk_plan_reaches_every_code_it_reads(vdd):
         step = walk.marks[f"code{code}"][0]
         state = [s for n, s in walk.states if n <= step][-1]
         assert model.bit_levels(code, vdd) == {bit: state[bit] for bit in model.bit_levels(code, vdd)}
-    for name in ["a0", "b0", "a", "b", "a63", "b63", "r1", "pre", "h1", "h2", "gate", "ota", "ibc", "fit", "held"]:
+    for name in ["a0", "b0", "a", "b", "c", "a63", "b63", "r1", "pre", "h1", "h2", "gate", "ota", "ibc", "fit"]:
         first, last = walk.marks[name]
         assert walk.marks["start"][0] < first <= last <= walk.last
 
@@ -259,12 +261,30 @@ def state_at(walk, step):
     return [state for n, state in walk.states if n <= step][-1]
 
 
+def test_walk_arms_the_loop_before_its_first_state():
+    walk = model.walk_plan(1.2)
+    assert walk.marks["arm"] == (0, 1)
+    arm = state_at(walk, 1)
+    assert arm["gh1"] == model.ON and arm["oh1"] == model.ARM_LIFT > 0
+    assert arm["gint"] == model.ON and arm["gb"] == model.ON
+    start = state_at(walk, walk.marks["start"][0])
+    assert start["gh1"] == model.OFF and start["oh1"] == 0.0
+
+
+def test_walk_sweeps_fcs_c_with_int_raised():
+    walk = model.walk_plan(1.2)
+    first, last = walk.marks["c"]
+    assert all(state_at(walk, step)["vint"] == model.INT_LOOP for step in range(first, last + 1))
+    assert state_at(walk, first)["d1"] == -model.PAIR_SPAN and state_at(walk, last)["d1"] == model.PAIR_SPAN
+    assert state_at(walk, walk.marks["fit"][0])["vint"] == model.INT_FREE
+
+
 def test_walk_holds_int_and_b_from_its_first_state_until_the_ota_balance():
     walk = model.walk_plan(1.2)
     release = state_at(walk, 0)
     assert release["gint"] == model.OFF and release["gb"] == model.OFF
     start = walk.marks["start"][0]
-    assert start == 1
+    assert start == 2
     held = [state_at(walk, step) for step in range(start, walk.marks["ota"][0] - 2 * model.HOLD_STEPS)]
     assert all(state["gint"] == model.ON and state["gb"] == model.ON for state in held)
     first, last = walk.marks["ota"]
@@ -286,7 +306,7 @@ def probe_runs(tmp_path):
 
 
 def written_state(extra=None):
-    nodes = {"vcmq": 0.485, "vqf": 0.02, "int": 0.15, "step": 168.0, "place": 167.0, model.RELEASE_STACK: 0.16}
+    nodes = {"vcmq": 0.485, "int": 0.15, "step": 168.0, "place": 167.0, model.RELEASE_STACK: 0.16}
     nodes.update(extra or {})
     return nodes
 
@@ -299,7 +319,9 @@ def test_start_deck_names_every_stimulus_and_writes_both_states(tmp_path):
     assert "Ven en_src 0 pwl(0 0 1e-05 0 1.001e-05 {vdd})" in netlist
     assert ".nodeset" not in netlist and "Rstack" not in netlist
     control = deck.split(".control")[1]
-    assert control.index("wrdata release.txt") < control.index("wrnodev start.ic") < control.index("wrnodev fit.ic")
+    assert control.index("wrdata release.txt") < control.index("stop when v(xdut.xloop.armedb) < 0.12")
+    assert control.index("echo armed_at") < control.index("wrnodev start.ic") < control.index("wrnodev fit.ic")
+    assert f"alter rstep = {probe_runs(tmp_path).walk.marks['arm'][1] + 1}" in control
     assert control.count("while moved > ") == 2 and control.count("echo start_moved = $&moved") == 1
     assert control.splitlines().count("end") == 4
 
@@ -315,18 +337,18 @@ def test_admittance_and_walk_decks_start_from_their_states(tmp_path):
         assert f"Rstack {model.RELEASE_STACK} 0 1e9" in netlist
         assert model.NEWTON_ONLY in deck.split(".control")[1]
     assert ".nodeset v(int)=0.15\n" in admittance and ".nodeset v(int)=0.16\n" in sweep
-    assert f"alter rstep = {walk.marks['fit'][0] + 1}" in admittance
-    assert f"alter rstep = {walk.marks['held'][0] + 1}" in admittance
+    assert admittance.count("alter rstep = ") == 1 and f"alter rstep = {walk.marks['fit'][0] + 1}" in admittance
+    assert "let pre_gain = abs(v(xdut.xloop.o) / (v(vo1) - v(vcmq)))" in admittance
     assert f"dc rstep {walk.marks['start'][0] + 1} {walk.last + 1} 1" in sweep
 
 
 # WRITTEN STATES
 
-def test_node_sets_leave_the_walk_place_out_and_put_the_filter_at_vcmq():
+def test_node_sets_leave_the_walk_place_out():
     lines = model.node_sets(written_state({"x#branch": 1e-6})).splitlines()
-    assert ".nodeset v(vqf)=0.485" in lines and ".nodeset v(vcmq)=0.485" in lines
+    assert ".nodeset v(vcmq)=0.485" in lines and ".nodeset v(int)=0.15" in lines
     assert not [line for line in lines if "(step)" in line or "(place)" in line or "#" in line]
-    assert len(lines) == 4
+    assert len(lines) == 3
 
 
 def test_held_decks_need_the_release_stack():
@@ -374,8 +396,9 @@ def test_captured_refuses_a_missing_state_or_time(tmp_path):
 class FakeRuns:
     """Stands in for ngspice: writes what each of the three runs leaves, with faults to order."""
 
-    def __init__(self, folder, chunks=(4, 1), moved=(5e-4, 2e-4), stops=None, late=0.0, notes=""):
+    def __init__(self, folder, chunks=(4, 1), moved=(5e-4, 2e-4), stops=None, late=0.0, notes="", arming=5e-6):
         self.folder = folder
+        self.arming = arming
         self.chunks = chunks
         self.moved = moved
         self.stops = stops
@@ -389,15 +412,16 @@ class FakeRuns:
             return self.notes if name == "walk" else ""
         release = 86e-6
         rows = ["time " + " ".join(model.RELEASE_COLUMNS)]
-        rows += [f"{k * 1e-6:.6e} 1.2 1.17 1e-7 1.2 0.61" for k in range(1, 87)]
+        rows += [f"{k * 1e-6:.6e} 1.2 1.17 1e-7 1.2 0.61 0.5 0.485" for k in range(1, 87)]
         (folder / "release.txt").write_text("\n".join(rows) + "\n")
+        armed = release + self.arming
         (folder / "start.log").write_text(
-            f"start_chunks = {self.chunks[0]}\nstart_moved = {self.moved[0]}\n"
+            f"armed_at = {armed}\nstart_chunks = {self.chunks[0]}\nstart_moved = {self.moved[0]}\n"
             f"fit_chunks = {self.chunks[1]}\nfit_moved = {self.moved[1]}\n")
-        start = release + self.chunks[0] * model.SETTLE_CHUNK
+        start = armed + self.chunks[0] * model.SETTLE_CHUNK
         write_state(folder / "start.ic", start)
         write_state(folder / "fit.ic", start + self.chunks[1] * model.SETTLE_CHUNK + self.late)
-        stops = 1 + sum(self.chunks) if self.stops is None else self.stops
+        stops = 2 + sum(self.chunks) if self.stops is None else self.stops
         return "1 : condition met: stop  when time = 1\n" * stops
 
 
@@ -409,7 +433,8 @@ def test_block_runs_pass_each_state_to_its_runs(tmp_path, monkeypatch):
     assert ".nodeset v(vcmq)=0.485073" in fake.decks["walk"]
 
 
-@pytest.mark.parametrize("fault", [{"moved": (5e-4, 2.5e-3)}, {"moved": (3e-3, 2e-4)}, {"stops": 5},
+@pytest.mark.parametrize("fault", [{"moved": (5e-4, 2.5e-3)}, {"moved": (3e-3, 2e-4)}, {"stops": 5}, {"stops": 6},
+                                   {"arming": 0.0}, {"arming": 2 * model.ARM_LIMIT},
                                    {"late": 1e-5}, {"notes": "Note: Starting dynamic gmin stepping"},
                                    {"notes": "Note: Transient op started"}])
 def test_block_runs_refuse_an_unsettled_or_unsure_run(tmp_path, monkeypatch, fault):
@@ -541,7 +566,7 @@ def release_run(fall=87e-6, rise=10.2e-6):
     hold = np.where((t > rise) & (t < fall), 1.2, 0.0) + np.where(t <= rise, 1.2, 0.0)
     hold = np.where(t >= fall, 1.2 - 1.2 * np.clip((t - fall) / 1e-6, 0, 1), hold)
     return {"time": t, "v(xdut.xloop.hold)": hold, "v(xdut.xloop.xota.rz)": 0.5 + 1e3 * t,
-            "v(int)": np.full_like(t, 1.17)}
+            "v(int)": np.full_like(t, 1.17), "v(xdut.xcore.vcm)": 0.5 + 100 * t, "v(vcmq)": np.full_like(t, 0.485)}
 
 
 def test_release_known_answer():
@@ -550,6 +575,7 @@ def test_release_known_answer():
     assert figures["trel"] == pytest.approx(87.5e-6 - 10e-6, abs=1e-9)
     assert figures["vst"] == pytest.approx(0.5 + 1e3 * 85.5e-6)
     assert figures["vih"] == pytest.approx(1.17)
+    assert figures["vcmh"] == pytest.approx(0.015 + 100 * 85.5e-6)
 
 
 def test_release_fails_without_the_fall():
