@@ -19,86 +19,26 @@ XPRE vdd vss vo1 vcmq o om iba pl ena hold holdb png ppg preamp
 * is common to both hold nodes.
 XMF1 vdd o h1 vss sg13_lv_nmos w=4u l=16u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ 64 um2 for offset
 XMF2 vdd om h2 vss sg13_lv_nmos w=4u l=16u ad=1.16p as=1.16p pd=8.58u ps=8.58u
-XMS1_1 h1 iba ms1_1 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ IBA/40, stacks of the IBA diode's device, 320 um2 for matching
-XMS1_2 ms1_1 iba ms1_2 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMS1_3 ms1_2 iba ms1_3 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMS1_4 ms1_3 iba ms1_4 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMS1_5 ms1_4 iba ms1_5 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMS1_6 ms1_5 iba ms1_6 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMS1_7 ms1_6 iba ms1_7 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMS1_8 ms1_7 iba ms1_8 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMS1_9 ms1_8 iba ms1_9 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMS1_10 ms1_9 iba ms1_10 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMS1_11 ms1_10 iba ms1_11 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMS1_12 ms1_11 iba ms1_12 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMS1_13 ms1_12 iba ms1_13 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMS1_14 ms1_13 iba ms1_14 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMS1_15 ms1_14 iba ms1_15 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMS1_16 ms1_15 iba ms1_16 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMS1_17 ms1_16 iba ms1_17 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMS1_18 ms1_17 iba ms1_18 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMS1_19 ms1_18 iba ms1_19 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMS1_20 ms1_19 iba ms1_20 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMS1_21 ms1_20 iba ms1_21 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMS1_22 ms1_21 iba ms1_22 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMS1_23 ms1_22 iba ms1_23 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMS1_24 ms1_23 iba ms1_24 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMS1_25 ms1_24 iba ms1_25 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMS1_26 ms1_25 iba ms1_26 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMS1_27 ms1_26 iba ms1_27 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMS1_28 ms1_27 iba ms1_28 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMS1_29 ms1_28 iba ms1_29 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMS1_30 ms1_29 iba ms1_30 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMS1_31 ms1_30 iba ms1_31 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMS1_32 ms1_31 iba ms1_32 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMS1_33 ms1_32 iba ms1_33 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMS1_34 ms1_33 iba ms1_34 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMS1_35 ms1_34 iba ms1_35 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMS1_36 ms1_35 iba ms1_36 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMS1_37 ms1_36 iba ms1_37 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMS1_38 ms1_37 iba ms1_38 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMS1_39 ms1_38 iba ms1_39 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMS1_40 ms1_39 iba vss vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMS2_1 h2 iba ms2_1 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMS2_2 ms2_1 iba ms2_2 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMS2_3 ms2_2 iba ms2_3 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMS2_4 ms2_3 iba ms2_4 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMS2_5 ms2_4 iba ms2_5 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMS2_6 ms2_5 iba ms2_6 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMS2_7 ms2_6 iba ms2_7 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMS2_8 ms2_7 iba ms2_8 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMS2_9 ms2_8 iba ms2_9 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMS2_10 ms2_9 iba ms2_10 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMS2_11 ms2_10 iba ms2_11 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMS2_12 ms2_11 iba ms2_12 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMS2_13 ms2_12 iba ms2_13 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMS2_14 ms2_13 iba ms2_14 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMS2_15 ms2_14 iba ms2_15 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMS2_16 ms2_15 iba ms2_16 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMS2_17 ms2_16 iba ms2_17 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMS2_18 ms2_17 iba ms2_18 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMS2_19 ms2_18 iba ms2_19 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMS2_20 ms2_19 iba ms2_20 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMS2_21 ms2_20 iba ms2_21 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMS2_22 ms2_21 iba ms2_22 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMS2_23 ms2_22 iba ms2_23 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMS2_24 ms2_23 iba ms2_24 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMS2_25 ms2_24 iba ms2_25 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMS2_26 ms2_25 iba ms2_26 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMS2_27 ms2_26 iba ms2_27 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMS2_28 ms2_27 iba ms2_28 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMS2_29 ms2_28 iba ms2_29 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMS2_30 ms2_29 iba ms2_30 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMS2_31 ms2_30 iba ms2_31 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMS2_32 ms2_31 iba ms2_32 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMS2_33 ms2_32 iba ms2_33 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMS2_34 ms2_33 iba ms2_34 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMS2_35 ms2_34 iba ms2_35 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMS2_36 ms2_35 iba ms2_36 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMS2_37 ms2_36 iba ms2_37 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMS2_38 ms2_37 iba ms2_38 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMS2_39 ms2_38 iba ms2_39 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMS2_40 ms2_39 iba vss vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XMS1_1 h1 iba ms1_1 vss sg13_lv_nmos w=0.5u l=4u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ IBA/40, ten quarter-width units of the IBA diode in series
+XMS1_2 ms1_1 iba ms1_2 vss sg13_lv_nmos w=0.5u l=4u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMS1_3 ms1_2 iba ms1_3 vss sg13_lv_nmos w=0.5u l=4u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMS1_4 ms1_3 iba ms1_4 vss sg13_lv_nmos w=0.5u l=4u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMS1_5 ms1_4 iba ms1_5 vss sg13_lv_nmos w=0.5u l=4u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMS1_6 ms1_5 iba ms1_6 vss sg13_lv_nmos w=0.5u l=4u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMS1_7 ms1_6 iba ms1_7 vss sg13_lv_nmos w=0.5u l=4u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMS1_8 ms1_7 iba ms1_8 vss sg13_lv_nmos w=0.5u l=4u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMS1_9 ms1_8 iba ms1_9 vss sg13_lv_nmos w=0.5u l=4u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMS1_10 ms1_9 iba vss vss sg13_lv_nmos w=0.5u l=4u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMS2_1 h2 iba ms2_1 vss sg13_lv_nmos w=0.5u l=4u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMS2_2 ms2_1 iba ms2_2 vss sg13_lv_nmos w=0.5u l=4u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMS2_3 ms2_2 iba ms2_3 vss sg13_lv_nmos w=0.5u l=4u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMS2_4 ms2_3 iba ms2_4 vss sg13_lv_nmos w=0.5u l=4u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMS2_5 ms2_4 iba ms2_5 vss sg13_lv_nmos w=0.5u l=4u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMS2_6 ms2_5 iba ms2_6 vss sg13_lv_nmos w=0.5u l=4u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMS2_7 ms2_6 iba ms2_7 vss sg13_lv_nmos w=0.5u l=4u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMS2_8 ms2_7 iba ms2_8 vss sg13_lv_nmos w=0.5u l=4u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMS2_9 ms2_8 iba ms2_9 vss sg13_lv_nmos w=0.5u l=4u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMS2_10 ms2_9 iba vss vss sg13_lv_nmos w=0.5u l=4u ad=0.145p as=0.145p pd=1.58u ps=1.58u
 XCH1 h1 vss cap_cmim w=44u l=44u $ 3 pF hold, follower pole well below 50 kHz
 XCH2 h2 vss cap_cmim w=44u l=44u
 * During the hold the sinks are raised twentyfold, so the hold capacitors come down from
@@ -210,7 +150,7 @@ XNS2 vdd vr s2 vss sg13_lv_nmos w=8u l=4u ad=2.32p as=2.32p pd=16.6u ps=16.6u
 XRD1 s1 st vss rhigh w=1u l=1555u b=0 $ 2.2 Mohm, steers over about 0.6 V of int and sets the loop gain
 XRD2 s2 st vss rhigh w=1u l=1555u b=0
 XPSL sel sel vdd vdd sg13_lv_pmos w=4u l=8u ng=2 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-XPSC ibc sel vdd vdd sg13_lv_pmos w=16u l=8u ng=8 ad=4.64p as=4.64p pd=32.6u ps=32.6u $ four times the steered current
+XPSC ibc sel vdd vdd sg13_lv_pmos w=24u l=8u ng=12 ad=6.96p as=6.96p pd=48.6u ps=48.6u $ six times the steered current, so the window reaches what ss_cold needs
 
 * WIRE LOAD
 CWH1 h1 vss 10f

@@ -35,38 +35,14 @@ XRL2 top outr vss rhigh w=0.5u l=472u b=0
 * The follower's offset enters h1 - h2 directly, so its pair and mirror are large. The pair
 * is long because it is diode-connected on the mean side, and at ff_hot a wide one had
 * 40 mV of Vgs and left that side out of saturation.
-XBT1 bt iba bt1 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ IBA/32, ripple about 4 % of out's swing with CM
-XBT2 bt1 iba bt2 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XBT3 bt2 iba bt3 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XBT4 bt3 iba bt4 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XBT5 bt4 iba bt5 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XBT6 bt5 iba bt6 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XBT7 bt6 iba bt7 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XBT8 bt7 iba bt8 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XBT9 bt8 iba bt9 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XBT10 bt9 iba bt10 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XBT11 bt10 iba bt11 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XBT12 bt11 iba bt12 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XBT13 bt12 iba bt13 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XBT14 bt13 iba bt14 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XBT15 bt14 iba bt15 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XBT16 bt15 iba bt16 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XBT17 bt16 iba bt17 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XBT18 bt17 iba bt18 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XBT19 bt18 iba bt19 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XBT20 bt19 iba bt20 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XBT21 bt20 iba bt21 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XBT22 bt21 iba bt22 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XBT23 bt22 iba bt23 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XBT24 bt23 iba bt24 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XBT25 bt24 iba bt25 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XBT26 bt25 iba bt26 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XBT27 bt26 iba bt27 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XBT28 bt27 iba bt28 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XBT29 bt28 iba bt29 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XBT30 bt29 iba bt30 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XBT31 bt30 iba bt31 vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XBT32 bt31 iba vss vss sg13_lv_nmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XBT1 bt iba bt1 vss sg13_lv_nmos w=0.5u l=4u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ IBA/32, eight quarter-width units, ripple about 4 % of out's swing with CM
+XBT2 bt1 iba bt2 vss sg13_lv_nmos w=0.5u l=4u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XBT3 bt2 iba bt3 vss sg13_lv_nmos w=0.5u l=4u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XBT4 bt3 iba bt4 vss sg13_lv_nmos w=0.5u l=4u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XBT5 bt4 iba bt5 vss sg13_lv_nmos w=0.5u l=4u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XBT6 bt5 iba bt6 vss sg13_lv_nmos w=0.5u l=4u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XBT7 bt6 iba bt7 vss sg13_lv_nmos w=0.5u l=4u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XBT8 bt7 iba vss vss sg13_lv_nmos w=0.5u l=4u ad=0.145p as=0.145p pd=1.58u ps=1.58u
 XB1 bd out bt vss sg13_lv_nmos w=4u l=64u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ 256 um2, 0.35 mV of pair offset at one sigma
 XB2 mean mean bt vss sg13_lv_nmos w=4u l=64u ad=1.16p as=1.16p pd=8.58u ps=8.58u
 XBP1 bd bd vdd vdd sg13_lv_pmos w=4u l=16u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ Vsg near vdd - mean at tt
