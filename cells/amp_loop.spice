@@ -120,6 +120,18 @@ XKM7 arm kd1 vdd vdd sg13_lv_pmos w=2u l=4u ad=0.58p as=0.58p pd=4.58u ps=4.58u 
 XKR arm hold vss vss sg13_lv_nmos w=0.5u l=4u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ reset through the hold, long L for little leakage
 XKC arm vss cap_cmim w=11.5u l=11.5u $ 200 fF, arm rises at about 0.15 V/us
 
+* A start level above what the resonator needs would leave it decaying and never armed. About
+* ten cycles after the release a timeout therefore pulls kb down and arms the loop, which then
+* finds the level itself.
+XKO1 ko1 kd1 vdd vdd sg13_lv_pmos w=0.5u l=4u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ IBA/160, five quarter-width units in series
+XKO2 ko2 kd1 ko1 vdd sg13_lv_pmos w=0.5u l=4u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XKO3 ko3 kd1 ko2 vdd sg13_lv_pmos w=0.5u l=4u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XKO4 ko4 kd1 ko3 vdd sg13_lv_pmos w=0.5u l=4u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XKO5 tmo kd1 ko4 vdd sg13_lv_pmos w=0.5u l=4u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XKOR tmo hold vss vss sg13_lv_nmos w=0.5u l=4u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ reset through the hold
+XKOC tmo vss cap_cmim w=17u l=17u $ 0.45 pF, 0.5 V about 200 us after the release at tt
+XKOK kb tmo vss vss sg13_lv_nmos w=1u l=1u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+
 * arm is its own latch: as it rises it cuts the comparator's tails, so kb falls and nothing can
 * pull arm down again until the next hold. A fast cut of the tails stalled the simulator, and
 * armedb's inverter is starved for the same reason.

@@ -24,11 +24,17 @@ DPI = 100
 CYCLES = 3
 HARMONIC_LAST = 12
 FLOOR_DBC = -120.0
+INT = "v(xdut.xloop.int)"
+START_SHOWN = 1.2e-3
 
 
 def load(path):
+    """Time, vo1, vo2 and the probes of the start that the run wrote (hold, int), if any."""
     wave = measure.load_wrdata(path, ["v(vo1)", "v(vo2)"])
-    return wave["time"], wave["v(vo1)"], wave["v(vo2)"]
+    header = [name.lower() for name in Path(path).read_text().split("\n", 1)[0].split()]
+    extra = [name for name in (osc.HOLD, INT) if name in header]
+    probes = measure.load_wrdata(path, extra) if extra else {}
+    return wave["time"], wave["v(vo1)"], wave["v(vo2)"], {name: probes[name] for name in extra}
 
 
 def titled(axis, text, source):
@@ -94,21 +100,44 @@ def spectrum(t, vo1, corner, source, path, inputs):
 # START-UP ENVELOPE
 
 def startup(waves, source, path, inputs):
-    figure, axis = plt.subplots(figsize=SIZE)
-    for corner, (t, vo1, _) in waves.items():
-        level = measure.average(t, vo1, *osc.SETTLED)
-        t_envelope, envelope = measure.envelope(t, vo1, level, osc.T_ENABLE, t[-1])
-        axis.plot(t_envelope * 1e3, envelope * 1e3, lw=1.0, label=corner)
-    axis.axvline(osc.T_ENABLE * 1e3, color="0.6", lw=0.6, ls=":")
-    axis.axvline(osc.T_STEP * 1e3, color="0.6", lw=0.6, ls=":")
-    axis.annotate("aref step", (osc.T_STEP * 1e3, 0), textcoords="offset points", xytext=(3, 3),
-                  fontsize=7, color="0.4")
-    axis.set_xlabel(f"time from the start of the run (ms), en rises at {osc.T_ENABLE * 1e6:g} us")
-    axis.set_ylabel("vo1 envelope (mV peak)")
-    axis.set_ylim(bottom=0)
-    axis.grid(True, lw=0.3)
-    axis.legend(loc="upper right", fontsize=8)
-    titled(axis, "Start-up of vo1 from the enable edge", source)
+    """vo1 from the enable edge at the first corner, with its one-period envelope, the hold
+    and int where the run wrote them; below, each corner's envelope over its settled amplitude."""
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(SIZE[0], SIZE[1] * 1.6), sharex=True)
+    first = next(iter(waves))
+    t, vo1, _, probes = waves[first]
+    level = measure.average(t, vo1, *osc.SETTLED)
+    shown = t <= START_SHOWN
+    upper.plot(t[shown] * 1e3, (vo1[shown] - level) * 1e3, lw=0.5, color="C0", label="vo1 less its mean")
+    if osc.HOLD in probes:
+        vdd = probes[osc.HOLD].max()
+        upper.plot(t[shown] * 1e3, probes[osc.HOLD][shown] / vdd * 40, lw=0.8, color="0.5",
+                   label="hold (40 mV = high)")
+    if INT in probes:
+        upper.plot(t[shown] * 1e3, (probes[INT][shown] - probes[INT][-1]) * 1e2, lw=0.8, color="C3",
+                   label="int less its final level (10 on this axis is 0.1 V)")
+    upper.set_ylabel("mV")
+    upper.set_ylim(-60, 60)
+    upper.grid(True, lw=0.3)
+    upper.legend(loc="lower right", fontsize=7)
+    titled(upper, f"Start of vo1 from the enable edge at {first}", source)
+
+    for corner, (t, vo1, _, probes) in waves.items():
+        f = measure.frequency(t, vo1, *osc.SETTLED)
+        settled = measure.amplitude(t, vo1, *osc.SETTLED)
+        start = osc.release_time(t, probes[osc.HOLD], probes[osc.HOLD].max(), osc.T_ENABLE) \
+            if osc.HOLD in probes else osc.T_ENABLE
+        starts, envelope = measure.window_envelope(t, vo1, 1.0 / f, start, START_SHOWN)
+        lower.step((starts + 0.5 / f) * 1e3, envelope / settled, where="mid", lw=1.0, label=corner)
+    for value, text in ((1.3, "peak target"), (1.1, None), (0.9, "within 10 %")):
+        lower.axhline(value, color="0.6", lw=0.6, ls=":")
+        if text:
+            lower.annotate(text, (0, value), textcoords="offset points", xytext=(3, 2), fontsize=7, color="0.4")
+    lower.set_xlabel(f"time from the start of the run (ms), en rises at {osc.T_ENABLE * 1e6:g} us")
+    lower.set_ylabel("envelope over settled")
+    lower.set_ylim(0, 1.6)
+    lower.grid(True, lw=0.3)
+    lower.legend(loc="lower right", fontsize=8)
+    titled(lower, "One-period envelope of vo1 from the release", source)
     save(figure, path, inputs)
 
 
@@ -136,7 +165,7 @@ def main():
 
     args.out.mkdir(parents=True, exist_ok=True)
     first = next(iter(waves))
-    t, vo1, vo2 = waves[first]
+    t, vo1, vo2, _ = waves[first]
     waveform(t, vo1, vo2, first, source, args.out / f"osc_waveform_{first}.png", [inputs[first]])
     spectrum(t, vo1, first, source, args.out / f"osc_spectrum_{first}.png", [inputs[first]])
     startup(waves, source, args.out / "osc_startup.png", list(inputs.values()))
