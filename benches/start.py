@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
 
+import numpy as np
+
 import osc
 from cirquad import measure
 
@@ -17,9 +19,9 @@ def main():
     wave = osc.simulate(env, "start", header, CODE, vdd, T_STOP, osc.AREF, probes=(osc.HOLD, VCM, VCMQ))
     t, vo1 = wave["time"], wave["v(vo1)"]
 
-    # A dead resonator still gives its amplitude, which the row then judges.
-    settled = measure.amplitude(t, vo1, *SETTLED) if measure.crossings(
-        t, vo1, measure.average(t, vo1, *SETTLED)).size > 4 else 0.0
+    # Half the peak-to-peak in the window, so a dead resonator still gives a figure for the row.
+    inside = (t >= SETTLED[0]) & (t <= SETTLED[1])
+    settled = 0.5 * float(np.ptp(vo1[inside]))
     figures = {"amp_mv": settled * 1e3}
     t_release = osc.release_time(t, wave[osc.HOLD], vdd, osc.T_ENABLE)
     figures["release_us"] = (t_release - osc.T_ENABLE) * 1e6

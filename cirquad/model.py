@@ -29,6 +29,7 @@ DESIGN = {
     "flarm": 0.75,                      # IBC floor before arming, 6 of its 8 units
     "karm": 0.8,                        # arming tap, a share of the tap difference
     "ck": 26e-15,                       # start charge capacitor onto vo1
+    "ttmo": 200e-6,                     # arming timeout after the release at code 32, 27 C
 }
 
 

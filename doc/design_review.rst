@@ -6,7 +6,9 @@ The plan was reviewed before design by working concrete cases through it
 table keeps each finding, its fix and the test or run that covers it in this
 project. A second reading of the plan added the cases R1 to R3; the review of
 the first cut added R4 to R7 and SR1 to SR5; the review of the landed design
-added T1 to T6 and N1 to N5. "Covered" names a bench or test
+added T1 to T6 and N1 to N5; the reading of its waveforms added M1 to M4 and
+V1 to V3, against the loop rebuilt with time constants from IBA. "Covered"
+names a bench or test
 that exists and runs; where that run still misses a figure, signoff/pending
 says so. Figures of the osc, restart, clamp, ota, vcm and preamp_ref benches
 come from ``signoff run signoff/cirquad.toml`` of 2026-12-25, on the
@@ -326,4 +328,73 @@ signoff/core.toml`` (extracted).
        built; samples and the lock's sequence become make targets.
      - CI wall time and CPU in the README; the area of each drawn block, when
        drawn
-
+   * - M1
+     - The enable edge rang the resonator: the envelope peaked at 4 to 7 times
+       its final value and settled within 10 % only after 0.32 to 1.64 ms.
+     - margin risk on startup and ripple
+     - Start from the common mode: through a hold of about 3.5 cycles (an
+       IBA/8 copy discharging 2.6 pF) switches in the core tie vo1 and vo2 to
+       vcm; at the release a 26 fF capacitor from the release block's kick
+       node onto vo1 gives a defined start charge. The osc bench prints
+       peak_ratio and settle_ms from the release (before it vo1 sits on vcm).
+     - osc ``peak_ratio`` and ``settle_ms``, rows start_peak and start_settle
+       (nominal, the drift points and the samples); ``start`` bench. Peak 1.03
+       to 1.96 and settling 0.32 to 1.14 ms over the points of ``signoff run
+       signoff/cirquad.toml`` (2026-12-26): the ring is gone (old design 5.1
+       at tt on the same measure), the 1.3 and 50-cycle targets are not met
+       everywhere; listed in signoff/pending
+   * - M2
+     - Loop overshoot after the aref step up to 24.1 % on held-out ff seeds.
+     - margin risk on loop_overshoot
+     - The PI network's zero and pole follow IBA (pseudo-resistor); the
+       window of IBC is six replica units a step.
+     - osc ``overshoot_pct`` (row loop_overshoot): up to 23.1 % at ff, 70 C,
+       1.08 V in the sign-off run; the 15 % target is not met; listed in
+       signoff/pending
+   * - M3
+     - Supply current 5.66 uA at tt against 6 uA, with more IBA copies coming.
+     - margin risk on supply_current
+     - R1 at 0.9 Mohm restores the IBC that the removed 10 Mohm RF had
+       spared; bias copies at IBA/8 to IBA/160.
+     - osc ``idd_ua`` (row supply_current): 5.84 uA at tt; the 5.4 uA target
+       is not met; listed in signoff/pending
+   * - M4
+     - The loop's rhigh body was 50,227 um2 against a 0.13 mm2 macro budget.
+     - blocks the area budget
+     - RF, RM, RZ, the release delay and its output resistors went (gm-C
+       means, a pseudo-resistor, I t / C from IBA copies).
+     - ``python3 layout/area.py build/gds/core.gds``: 17,354 um2 of rhigh
+       body in the loop (target 20,000); the macro is still estimated far
+       above 0.13 mm2 until it is drawn
+   * - V1
+     - At the release the proportional path puts IBC on its floor and the
+       integrator winds while the envelope grows: peak 1.4 to 1.65.
+     - blocks the start's peak target
+     - Conditional integration: int is held at a start level with two floor
+       units off until the reading passes 80 % of the tap difference (an
+       arming comparator on a tap of the string), then the floor steps to 8
+       units and the OTA is freed; a timeout about ten cycles after the
+       release arms the loop when the start level is above the need.
+     - osc ``peak_ratio`` at ss_cold and at ff, 70 C, 1.08 V (1.71 and
+       1.87): the replica predicts the needed IBC only within 11 to 16
+       units, so no start level is both below the need and near it (failure
+       notes, 'Start level from vr'); listed in signoff/pending
+   * - V2
+     - With en low the hold switches would tie vcm to parked nodes, and the
+       vcm buffer has 15 to 25 degrees of margin with 21 pF on it.
+     - blocks restart and the start targets at 100 kHz
+     - tie is the hold and the filtered enable; during the hold a diode on fd
+       makes the shunt a mirror of the follower and a fivefold sink raises
+       it, with a matched follower device that keeps vcm's level.
+     - ``vcm`` bench ``pm_hold_deg`` with C1, C2 and their loads (62, 90 and
+       59 degrees at tt, ss_cold and ff_hot, extracted core);
+       ``restart`` ``idd_off_ua`` and ``vcm_release_mv``; 100 kHz comes with
+       the range
+   * - V3
+     - An en pulse shorter than the release's filter parked the resonator
+       without emptying the delay: a 4.4 times envelope after 50 ns low.
+     - margin risk on restart
+     - One enable tree: every en-gated device takes ena, the release block's
+       filtered enable, whose fall also resets the delay within about 10 ns.
+     - ``restart`` bench with en low for 20 ns, 80 ns, 1 us, 5 us, 1 ms and a
+       1 us pulse inside a hold (rows restart_peak_* and restart_settle_*)

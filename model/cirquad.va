@@ -10,7 +10,7 @@
 module cirquad(vdd, vss, en, ibias, aref, t0, t1, t2, t3, t4, t5, vo1, vo2, io1, io2);
     inout vdd, vss, en, ibias, aref, t0, t1, t2, t3, t4, t5, vo1, vo2, io1, io2;
     electrical vdd, vss, en, ibias, aref, t0, t1, t2, t3, t4, t5, vo1, vo2, io1, io2;
-    electrical vq, w, om, h1, h2, ci, int, rel, arm;
+    electrical vq, w, om, h1, h2, ci, int, rel, arm, tmo;
 
     // TRIM DAC, currents per ampere into ibias
     parameter real rin = 5e6;             // ibias pin, its voltage over its current
@@ -106,9 +106,10 @@ module cirquad(vdd, vss, en, ibias, aref, t0, t1, t2, t3, t4, t5, vo1, vo2, io1,
     parameter real ck = 26e-15;           // start charge onto vo1, from the kick edge
     parameter real karm = 0.8;            // arming tap over the tap difference
     parameter real flarm = 0.75;          // IBC floor before arming over the floor after
+    parameter real ttmo = 200e-6;         // arming timeout after the release, at iba0
     parameter real idd0 = 4.5e-6;         // supply current besides the bias lines
 
-    real half, ens, hold, tie, kick, armed, armb, reading, latch, ut, iin, iba, ibb, ibc, ita, itb, itc;
+    real half, ens, hold, tie, kick, armed, armb, reading, latch, timeout, ut, iin, iba, ibb, ibc, ita, itb, itc;
     real ia, ib, ibw, vin, o, i1, no, ix, la, lb, lc, nae, nbe, nce, scale, tap;
 
     analog begin
@@ -197,8 +198,12 @@ module cirquad(vdd, vss, en, ibias, aref, t0, t1, t2, t3, t4, t5, vo1, vo2, io1,
         tap = ktap * V(aref, vss) - vtap;
         reading = 1.0 / (1.0 + limexp(-(V(h1, h2) - karm * tap) / 0.002));
         latch = 1.0 / (1.0 + limexp(-(V(arm, vss) - 0.5) / 0.03));
-        I(arm, vss) <+ (V(arm, vss) - ens * (1.0 - hold) * (1.0 - (1.0 - reading) * (1.0 - latch))) / 1e6
+        timeout = 1.0 / (1.0 + limexp(-(V(tmo, vss) - 0.5) / 0.03));
+        I(arm, vss) <+ (V(arm, vss) - ens * (1.0 - hold) * (1.0 - (1.0 - reading) * (1.0 - latch) * (1.0 - timeout))) / 1e6
             + ddt(1e-12 * V(arm, vss));
+        // The timeout ramps from the release and arms the loop when the start level is above
+        // what the resonator needs.
+        I(tmo, vss) <+ (V(tmo, vss) - ens * (1.0 - hold)) / 1e6 + ddt(ttmo / scale / ln(2.0) / 1e6 * V(tmo, vss));
 
         // PI INTEGRATOR
         // Tails and the pseudo-resistor follow IBA. Until armed the tails are cut and the

@@ -1,6 +1,6 @@
 # cirquad
 
-cirquad is a 50 kHz quadrature sine oscillator hard macro for IHP SG13G2. It supplies the excitation and the I/Q reference for bioimpedance measurement in a wearable chip, from a 1.2 V rail on about 5.7 uA at typical (`signoff run`, extracted core). The core is a single voltage differencing gain amplifier (VDGA) in the canonic quadrature oscillator with grounded passives only: one rhigh resistor R1 and two 10 pF cap_cmim capacitors. The frequency is set by sqrt(gmA gmB / C1 C2), so a PTAT bias keeps it flat over temperature and R1 only sets the damping that FCS-C cancels. A 6-bit trim DAC scales the bias of FCS-A and FCS-B together, and an amplitude loop holds vo1 at 30 mV peak.
+cirquad is a 50 kHz quadrature sine oscillator hard macro for IHP SG13G2. It supplies the excitation and the I/Q reference for bioimpedance measurement in a wearable chip, from a 1.2 V rail on about 5.8 uA at typical (`signoff run`, extracted core). The core is a single voltage differencing gain amplifier (VDGA) in the canonic quadrature oscillator with grounded passives only: one rhigh resistor R1 and two 10 pF cap_cmim capacitors. The frequency is set by sqrt(gmA gmB / C1 C2), so a PTAT bias keeps it flat over temperature and R1 only sets the damping that FCS-C cancels. A 6-bit trim DAC scales the bias of FCS-A and FCS-B together, and an amplitude loop holds vo1 at 30 mV peak.
 
 The core (the VDGA with R1, C1 and C2) is drawn, DRC and LVS clean, and the oscillator's sign-off runs on its extracted netlist with the other blocks as schematics. A Verilog-A model of the whole macro (model/cirquad.va, compiled by OpenVAF) takes its parameters from block runs of the same netlists at each corner and for each mismatch sample; it is held to the transistors' frequency and carries the production trim across mismatch and the long records (doc/model_records.rst). signoff/pending lists every open item with its reason.
 
@@ -9,33 +9,36 @@ The core (the VDGA with R1, C1 and C2) is drawn, DRC and LVS clean, and the osci
 ```
                  t0..t5      en
                    |          |
- ibias (PTAT) -> trim_dac ----+-----------------------------------------+
-                   | iba ibb ibv          ibl, iba, ibb                 |
-                   v                            v                       |
-            +-------------- core --------------+   +----------- amp_loop -----------+
-            |  fcs_a: iz = gmA (vw - vx)       |   | preamp: gain about 3 from a    |
-            |        + io1 replica (from vx)   |   |   resistor ratio, and its mean |
-            |  fcs_bc: ix = gmB (vz - vcmq)    |   | followers on both, h1 - h2     |
-            |         copies to w and io2      |   |   against an aref tap string   |
-            |         FCS-C loads w (1/gmC)    |   | pi_ota: DDA Miller OTA (PI)    |
-            |         vcmq stack, vcm buffer   |   | replica: IBC_rep from R1/4 and |
-            |  R1: vo1 - vcm, C1: vo1, C2: vo2 |<--+   an FCS-B copy; IBC in 0.7..1.5|
-            |  (drawn, extracted)              |ibc| release: rhigh-MIM delay and   |
-            +---+---------+---------+-----+----+   |   Schmitt, holds the start     |
-                |         |         |     |        +-------------^------------------+
-               vo1       vo2       io1   io2                 vo1, aref
+ ibias (PTAT) -> trim_dac <---+--- ena (one enable tree, from release) ----+
+                   | iba ibb ibv          ibl, iba, ibb                    |
+                   v                            v                          |
+            +-------------- core --------------+   +------------- amp_loop -------------+
+            |  fcs_a: iz = gmA (vw - vx)       |   | preamp: gain about 3 from a        |
+            |        + io1 replica (from vx)   |   |   resistor ratio, against vcmq;    |
+            |  fcs_bc: ix = gmB (vz - vcmq)    |   |   its mean a gm-C follower         |
+            |         copies to w and io2      |   | followers on both, h1 - h2         |
+            |         FCS-C loads w (1/gmC)    |   |   against an aref tap string       |
+            |         vcmq stack, vcm buffer   |   | pi_ota: DDA Miller OTA, zero from  |
+            |         with its hold drive      |   |   an IBA pseudo-resistor           |
+            |  hold switches vo1, vo2 to vcm   |   | arming: comparator at 80 % of the  |
+            |  R1: vo1 - vcm, C1: vo1, C2: vo2 |<--+   taps, or a timeout, frees int    |
+            |  (drawn, extracted)              |ibc| replica: IBC_rep from R1/4        |
+            +---+---------+---------+-----+----+<--+ release: I t / C from IBA, ena,   |
+                |         |         |     |    tie |   tie, tieb and kick             |
+               vo1       vo2       io1   io2       +-------------^----------------------+
+                                                             vo1, vcmq, aref
 ```
 
 ![drawn core](doc/core_layout.png)
 
-The drawn core, 266.7 x 245.0 um (65347 um2): C1 and C2 as four 5 pF MIM devices in a 2 x 2 common centroid with a dummy ring, the FCS pairs in one common-centroid row with dummies, R1 as straight rhigh segments, and the mirrors in one N-well (`make layout`, picture by layout/plot.py).
+The drawn core, 268.3 x 272.0 um (72983 um2): C1 and C2 as four 5 pF MIM devices in a 2 x 2 common centroid with a dummy ring, the FCS pairs in one common-centroid row with dummies, R1 as straight rhigh segments, the two hold switches and the vcm buffer's hold drive among the other devices, and the mirrors in one N-well (`make layout`, picture by layout/plot.py).
 
 ## Pins
 
 | pin | direction | function |
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
-| en | input | CMOS level; high runs the macro, low parks every node and gates every bias; the amplitude loop holds its start state for about 80 us after en rises |
+| en | input | CMOS level; high runs the macro, low parks every node and gates every bias. It is filtered (about 100 ns) in the release block, whose output ena drives every enable-gated device, so a pulse too short to reset the start parks nothing. After en rises vo1 and vo2 are held at their common mode for about 3.5 cycles, then released |
 | ibias | input | PTAT reference current, 100 nA at 27 C, sunk by the macro; the pin is held about 0.25 V below vdd (0.22 to 0.28 V over the corners), so the source's own output conductance adds no supply sensitivity |
 | aref | input | amplitude reference, 0.6 V for 30 mV peak |
 | t0..t5 | input | trim code, CMOS levels, t0 the LSB; IBA = IBB = Iu (64 + code) |
