@@ -9,18 +9,19 @@ T_EDGE = 10e-9
 # park everything, and a long stop. The last two pulses are 40 us apart, so the second falls
 # inside the hold that the first starts; the pair is judged after the second.
 PULSES = {
-    "20ns": (1.2e-3, 20e-9),
-    "80ns": (1.5e-3, 80e-9),
-    "1us": (1.8e-3, 1e-6),
-    "5us": (2.9e-3, 5e-6),
-    "1ms": (4.0e-3, 1e-3),
-    "hold": (5.94e-3, 1e-6),
+    "20ns": (2.0e-3, 20e-9),
+    "80ns": (2.3e-3, 80e-9),
+    "1us": (2.6e-3, 1e-6),
+    "5us": (3.7e-3, 5e-6),
+    "1ms": (4.8e-3, 1e-3),
+    "hold": (6.74e-3, 1e-6),
 }
-FIRST_OF_PAIR = 5.9e-3
-T_STOP = 7.0e-3
-REFERENCE = (0.9e-3, 1.2e-3)
-FINAL = (6.7e-3, 7.0e-3)
-OFF = (4.2e-3, 4.9e-3)  # supply current with en low
+FIRST_OF_PAIR = 6.7e-3
+T_STOP = 7.8e-3
+# The first start takes up to about 1.5 ms to settle at some crossings.
+REFERENCE = (1.7e-3, 2.0e-3)
+FINAL = (7.5e-3, 7.8e-3)
+OFF = (5.0e-3, 5.7e-3)  # supply current with en low
 
 VCM = "v(xdut.xcore.vcm)"
 VCMQ = "v(xdut.vcmq)"
