@@ -12,16 +12,16 @@ PULSES = {
     "20ns": (2.0e-3, 20e-9),
     "80ns": (2.3e-3, 80e-9),
     "1us": (2.6e-3, 1e-6),
-    "5us": (3.7e-3, 5e-6),
-    "1ms": (4.8e-3, 1e-3),
-    "hold": (6.74e-3, 1e-6),
+    "5us": (3.9e-3, 5e-6),
+    "1ms": (5.2e-3, 1e-3),
+    "hold": (7.64e-3, 1e-6),
 }
-FIRST_OF_PAIR = 6.7e-3
-T_STOP = 7.8e-3
+FIRST_OF_PAIR = 7.6e-3
+T_STOP = 8.8e-3
 # The first start takes up to about 1.5 ms to settle at some crossings.
 REFERENCE = (1.7e-3, 2.0e-3)
-FINAL = (7.5e-3, 7.8e-3)
-OFF = (5.0e-3, 5.7e-3)  # supply current with en low
+FINAL = (8.5e-3, 8.8e-3)
+OFF = (5.4e-3, 6.1e-3)  # supply current with en low
 
 VCM = "v(xdut.xcore.vcm)"
 VCMQ = "v(xdut.vcmq)"
@@ -68,8 +68,15 @@ def main():
             offsets.append(measure.average(t, wave[VCM] - wave[VCMQ], t_from - 1e-6, t_from))
         t_window, env_window = measure.window_envelope(t, vo1, 1.0 / f, t_from, end)
         figures[f"peak_{name}"] = measure.peak_ratio(t_window, env_window, reference, end)
-        figures[f"settle_{name}_ms"] = (t_from - rise + measure.settle_time(
-            t_window, env_window, reference, t_from, end)) * 1e3
+        # A restart still outside the band at the next pulse reads as the time to that pulse,
+        # at least 1.3 ms, which the settling rows then count as a miss.
+        try:
+            settle = t_from - rise + measure.settle_time(t_window, env_window, reference, t_from, end)
+        except measure.MeasurementError:
+            if end - rise < 1.2e-3:
+                raise
+            settle = end - rise
+        figures[f"settle_{name}_ms"] = settle * 1e3
         if name == "5us":
             t_env, env_vo1 = measure.envelope(t, vo1, level, rise, end)
             figures["t90_ms"] = measure.t90(t_env, env_vo1, rise, reference, t_env[-1]) * 1e3

@@ -11,9 +11,10 @@ V1 to V3, against the loop rebuilt with time constants from IBA. "Covered"
 names a bench or test
 that exists and runs; where that run still misses a figure, signoff/pending
 says so. Figures of the osc, restart, clamp, ota, vcm and preamp_ref benches
-come from ``signoff run signoff/cirquad.toml`` of 2026-12-25, on the
-extracted core with the other blocks as schematics; figures of the other block
-benches from ``make blocks`` of the same day (the vcm bench on the extracted
+come from ``signoff run signoff/cirquad.toml`` of 2026-12-26 (the rows of
+the rebuilt loop) or of 2026-12-25 (the rows before it, where they name no
+later run), on the extracted core with the other blocks as schematics; figures
+of the other block benches from ``make blocks`` of 2026-12-25 (the vcm bench on the extracted
 core, the rest on schematics); core_phase from ``signoff run
 signoff/core.toml`` (extracted).
 
@@ -207,11 +208,11 @@ signoff/core.toml`` (extracted).
      - During the hold the taps are shorted, the OTA's tails are cut, its
        Miller node is held by a replica of the second stage and int is tied
        to the start level.
-     - ``clamp`` bench ``ibc_move_20us_pct``: 32 % (tt), 38 (ss_cold), 61
-       (ff_hot) against the 2 % asked, from the loop's proportional response
-       to the amplitude grown during the hold (about 100 mV peak at tt);
-       three attempts with a larger CP gave 5.8 to 6.5 % at tt; listed in
-       signoff/pending
+     - ``clamp`` bench ``ibc_move_20us_pct`` on the rebuilt loop, where the
+       OTA stays held until the loop is armed: 0.75 % (tt) and 0.72 %
+       (ss_cold), met; 72 % at ff_hot, where the reading passes the arming
+       tap within 20 us of the release (signoff run of 2026-12-26); listed
+       in signoff/pending
    * - SR5
      - An 82 x 82 um cap_cmim breaks the kit's 5625 um2 limit a MIM device.
      - blocks DRC
@@ -269,25 +270,22 @@ signoff/core.toml`` (extracted).
      - The block runs are now a transient from the enable edge that settles at
        two states, two AC runs and one walked DC sweep, each from its
        state's node sets (failure notes, 'Model block runs in one walk'):
-       8.0, 11.9 and 7.9 s of CPU at tt, ss_cold and ff_hot, 0.15 to 0.22
-       of one osc-bench point but 0.37 to 0.44 of the model bench's own
-       3 ms transistor run; the second reading of the target is not met
-       and is listed in signoff/pending.
+       8.0, 11.9 and 7.9 s of CPU at tt, ss_cold and ff_hot with the
+       previous loop. On the rebuilt loop (about 300 devices) they take 23 to
+       51 s, 0.34 to 0.55 of the model bench's own 3 ms transistor run
+       (model bench, 2026-12-26); not met and listed in signoff/pending.
      - model bench ``cpu_blocks_s`` and ``cpu_blocks_ratio`` beside the
        model's and the transistors' run
    * - T6
      - At tt the envelope grew to about 100 mV in the hold, dipped to about
        10 mV after the release and came back by 0.60 ms.
      - margin risk on startup
-     - Cause found: with en low the start level floats, at the enable edge it
-       drags the OTA's Miller node below vss through CI, so int sits at vdd
-       and IBC at its upper limit for the whole hold; the release kicks int
-       to 0.85 V, still above the oscillation condition (failure notes, 'OTA's
-       hold never reached its start state'). Three attempts, none adopted;
-       the start level is now parked at vdd with en low. Left to the loop
-       whose time constants follow f0.
-     - osc ``dip_ratio`` (0.35, 1.00 and 0.15 at tt, ss_cold and ff_hot),
-       listed in signoff/pending
+     - Cause: int sat at vdd through the hold, held only through RZ against
+       the second stage's imbalance (failure notes, 'Integrator at vdd
+       through the hold'). The rebuilt start holds vo1 and vo2 on vcm and int
+       at its start level directly.
+     - osc ``dip_ratio``: 0.85 or more over every osc run of the signoff run
+       of 2026-12-26 (asked: above 0.5); closed
    * - N1
      - At 10 kHz on ff_hot FCS-C's diode device and FCS-A's output device
        would leave saturation if the currents of fixed devices were scaled.

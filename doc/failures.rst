@@ -874,3 +874,40 @@ DIBL and set 36 mV across the pair; it is cascoded from the iba line, and diode
 and copy are stacks of four. Note that the old XRZ was 10.1 Mohm in the kit,
 not 20, so the zero and pole were 1.07 and 21.6 kHz; the pseudo-resistor keeps
 those.
+
+Start level above the need
+--------------------------
+With int held at the start level until the reading passed the arming tap, the
+osc bench at tt, 70 C, 1.08 V never armed: the start level gave IBC above what
+the resonator needed there, the envelope decayed to 5 mV and stayed, and the
+bench stopped with the envelope under 90 % of its settled value. The model,
+which needs about 30 % less IBC than the transistors, did the same at tt and
+ss_cold and gave no figure for model_agreement and model_trim.
+
+Fix: a timeout node charged by IBA/160 from the release pulls the comparator's
+output down about ten cycles after the release, so the loop is armed and finds
+the level itself; the model has the same timeout. At that point the start is
+slow (t90 1.13 ms, peak 1.96), which signoff/pending lists.
+
+IBC window too narrow at ss_cold
+--------------------------------
+With four steered units a step the loop ran out of IBC at ss_cold: int at
+1.08 V, h1 - h2 at 71 to 80 mV against a 37 mV tap difference, the amplitude at
+45 to 53 mV and the aref step without effect, so the osc bench stopped. Without
+RF on vo1 the resonator needs about a tenth more IBC, and the replica predicts
+the need at ss_cold less well than at tt. Fix: R1 at 0.9 Mohm and six steered
+units a step; the amplitude at ss_cold is 30.0 mV.
+
+Simulation time of the rebuilt loop
+-----------------------------------
+The first cut of the rebuilt loop had about 300 MOS devices against 95, most
+of them stacks of 32 and 40 of the IBA diode's device, and one osc point took
+about three times as long. The followers' sinks and the output mean's tail are
+now stacks of ten and eight quarter-width units.
+
+Restart bench reference at the crossings
+----------------------------------------
+The restart bench took the amplitude from 0.9 to 1.2 ms as its reference, but
+at ff_passives_wcs and fs_hot_hv the first start had not settled by then, so
+the first pulse's window never came within 10 % of it and the bench stopped.
+The pulses now start at 2 ms and the reference is taken from 1.7 to 2.0 ms.

@@ -80,9 +80,28 @@ The macro has no clocked logic. The trim bits drive the DAC's switches directly,
 Figures from `signoff run signoff/cirquad.toml and signoff/core.toml, 2026-12-25`. The netlist column says what each row was judged on: the extracted core, the extracted core with the other blocks as schematics, schematics alone, the drawn core's GDS, or the model. A cell gives the range over the points that the row runs at that corner (supply and temperature points, or mismatch samples). A row that misses or gives no figure somewhere is listed in signoff/pending.
 <!-- end of results -->
 
-Rows judged on both netlists: the core's own phase (core_phase) is 90.38, 90.59 and 90.09 degrees on the schematic (`signoff sim signoff/core.toml resonator --schematic`, 2026-12-25) and 90.42, 90.62 and 90.13 extracted. The vcm buffer's margin is 70.9, 64.5 and 70.1 degrees extracted; the vcm bench finds the buffer by the extracted core's net names, so with --schematic it stops with an error, and its schematic figures (70.6, 64.1 and 69.3 degrees) are from the previous release's runs of 2026-12-24. The oscillator rows were not rerun on the schematic core.
+Rows judged on both netlists: the core's own phase (core_phase) is 90.37, 90.57 and 90.06 degrees extracted (`signoff run signoff/core.toml`, 2026-12-26); it was not rerun on the schematic core after the hold switches went in. The vcm buffer's margin on the schematic core is 71.9, 68.1 and 68.6 degrees, and 68.4, 95.2 and 66.4 degrees during the hold with C1, C2 and their loads on vcm (`signoff sim signoff/cirquad.toml vcm --corner C --schematic`, 2026-12-26). The oscillator rows were not rerun on the schematic core.
 
-In the clean-clone CI run of 2026-12-25 signoff/cirquad.toml, signoff/core.toml and signoff/crossings.toml each ended SIGNOFF PASS. signoff/pending lists the project's own open items, which no sign-off check covers: the design review's SR4 (IBC moves by more than 2 % just after the release), T5 (the model's block runs against the model bench's transistor run) and T6 (the start-up dip), the supply-sensitivity target, each with its attempts and best figure, the parts of the plan not built yet (the 10 to 100 kHz range, the frequency lock, the DAC and the loop drawn) and a find in the kit's DRC deck.
+@CI_PARAGRAPH@
+
+## Amplitude loop and start
+
+Every time constant of the loop is a current from IBA over a capacitor, so the loop runs the same number of cycles at every code and, later, at every frequency: the preamplifier's mean is a gm-C follower (IBA/32 into 4.5 pF), the followers' droop is IBA/40, the integrator's tails are IBA/8, the PI zero and pole come from a pseudo-resistor whose twins run at IBA/32, and the release delay is IBA/8 discharging 2.6 pF. The preamplifier reads vo1 against vcmq; the resistor ratio that sets its gain stays. When en rises, switches in the core hold vo1 and vo2 on vcm for about 3.5 cycles while the vcm buffer drives C1 and C2 in a hold mode of its own. At the release a 26 fF capacitor puts a defined start charge on vo1, and the resonator grows with int held at a start level and two of the eight floor units of IBC off. When the reading passes 80 % of the tap difference, or about ten cycles after the release at the latest, the loop is armed: the floor steps to eight units and the integrator is freed. Every enable-gated device takes ena, the release block's filtered enable.
+
+The plan's targets for the rebuilt loop, on the extracted core with the other blocks as schematics (`signoff run signoff/cirquad.toml`, 2026-12-26, unless named):
+
+| target | plan | result | run |
+|---|---|---|---|
+| envelope peak after en over the settled amplitude (from the release; vo1 sits on vcm before it) | at most 1.3 | 1.38 to 1.71 at the nominal points, 1.03 to 1.96 over the drift points, up to 1.86 over the samples; not met | rows start_peak, start_peak_points, start_peak_samples |
+| within 10 % of the settled amplitude after en | at most 50 cycles (1.0 ms) | 0.46 to 0.99 ms at the nominal points, up to 1.17 ms at the drift points and 1.16 ms over the samples; not met everywhere | rows start_settle, start_settle_points, start_settle_samples |
+| restarts after en low for 20 ns, 80 ns, 1 us, 5 us, 1 ms and inside a hold | the same | peak 0.97 to 1.48, settling at most 0.84 ms; the peak is not met after 1 us, 5 us, 1 ms and inside a hold | restart bench rows |
+| loop overshoot after the aref step | at most 15 % | 0.4 to 20.9 % (23.1 % at ff, 70 C, 1.08 V); not met | row loop_overshoot and the drift points |
+| amplitude per volt of supply | at most 5 %/V | -20 to -27 %/V at 0 and 70 C; not met | the drift row's points (make supply-sweep not rerun) |
+| supply current at tt | at most 5.4 uA | 5.84 uA; not met (limit 6 uA) | row supply_current |
+| the loop's rhigh body | at most 20,000 um2 | 17,354 um2 (was 50,227 um2) | `python3 layout/area.py build/gds/core.gds` |
+| vcm buffer's margin with C1 and C2 on it | at least 45 degrees | @VCM_HOLD@ | vcm bench, pm_hold_deg |
+
+The ring of the old start is gone (its envelope peaked at 5.1 times at tt on the same measure), but the start level is a compromise. The damping replica predicts the IBC that the resonator needs only within 11 to 16 of its units over the corners, so a start level that grows the envelope at one corner overshoots at another once the loop is armed, and one above the need at tt, 70 C, 1.08 V left the resonator decaying until the timeout was added. Three start levels were tried and recorded (doc/failures.rst, 'Start level from vr'); the best is the self-biased inverter used now. The rows that miss are listed in signoff/pending with their best figures.
 
 ## Margins
 
@@ -90,13 +109,13 @@ The specification's limits hold with room over every supply and temperature poin
 
 | target | plan | result | run |
 |---|---|---|---|
-| drift at every corner's four points (0 and 70 C, 1.08 and 1.32 V), no mismatch | within 3 % | -2.74 to +1.28 % (worst at ff, 70 C, 1.08 V) | the drift row's points in `signoff run signoff/cirquad.toml`, 2026-12-25 |
-| amplitude at the same points and the nominal ones | 30 mV within 10 % | 28.5 to 32.1 mV | the same run |
-| frequency per volt of supply, 0, 27 and 70 C at each corner | at most 5 %/V | 6.0 to 9.6 %/V, not met (from 15.5 to 20.3 %/V) | `make supply-sweep` |
-| amplitude sigma over 30 seeds at each corner's worst point | at most 5 % | 1.21 mV (4.1 %) at tt, 1.35 mV (4.6 %) at ss_cold, 1.51 mV (4.7 %) at ff_hot | `make records-mismatch` |
+| drift at every corner's four points (0 and 70 C, 1.08 and 1.32 V), no mismatch | within 3 % | -2.72 to +1.32 % (worst at ff, 70 C, 1.08 V) | the drift row's points in `signoff run signoff/cirquad.toml`, 2026-12-26 |
+| amplitude at the same points and the nominal ones | 30 mV within 10 % | 27.8 to 32.1 mV | the same run |
+| frequency per volt of supply, 0, 27 and 70 C at each corner | at most 5 %/V | 6.0 to 9.6 %/V with the previous loop, not met (from 15.5 to 20.3 %/V); 6.0 to 9.3 %/V from the drift row's points of the rebuilt loop | `make supply-sweep` of 2026-12-25; the drift points of 2026-12-26 |
+| amplitude sigma over 30 seeds at each corner's worst point (previous loop) | at most 5 % | 1.21 mV (4.1 %) at tt, 1.35 mV (4.6 %) at ss_cold, 1.51 mV (4.7 %) at ff_hot | `make records-mismatch` |
 | every seed inside the limits, mean inside them by three sigma | | met at every corner: amplitude 26.8 to 36.9 mV, drift +0.62 to +2.00 % (ss_cold, 0 C, 1.32 V) and -3.81 to -1.61 % (ff_hot, 70 C, 1.08 V); the datasheet has the table and doc/mismatch_record.png | `make records-mismatch` |
 
-The mismatch record was run before RZ and CP of the PI network took their final values (20 Mohm and 0.72 pF); they set the loop's dynamics, not its balance, and the record's runs without mismatch agree with the final sign-off run's at the same points within 0.03 mV (29.36, 29.58 and 32.15 mV against 29.36, 29.61 and 32.12 mV).
+The mismatch record and the supply sweep above were run on the previous loop, with RF, RM, RZ and the rhigh release delay, and have not been rerun on the rebuilt one; their targets are listed in signoff/pending as not re-measured.
 
 The supply bench (benches/supply_sweep.py) runs the macro at a fixed code at 1.08, 1.2 and 1.32 V and prints IBA, IBB, the FCS tails, IBC, vcmq and the frequency per volt, so that the block that moves first is named before anything is resized. It found the bias source's 100 Mohm acting on a pin at a fixed level, the vcmq stack and the preamplifier's reference following vdd through DIBL, and the DAC's weights; the pin is now held a fixed drop below vdd and those branches are cascoded (doc/failures.rst, 'Frequency followed the supply at 18 %/V'). What is left, mostly FCS-B's short PMOS copies, FCS-A's output mirror and the amplitude's own supply slope, keeps the supply sensitivity above its 5 %/V target after three recorded steps; it is listed in signoff/pending. A PTAT part in the loop's tap difference centres the amplitude over temperature, and a degenerated DAC line gives the frequency the small positive slope that the weak-inversion pairs lack.
 
