@@ -165,7 +165,6 @@ INT_FREE = 0.15                         # int for the first sweeps, near where i
 INT_HELD = 0.6                          # int for the follower and OTA sweeps, V
 INT_LOOP = 1.0                          # int near where the loop runs it at 30 mV, V
 B_HELD = 0.4                            # b until the OTA balance, between its rails, V
-ARM_LIFT = 0.1                          # h1 over h2 that arms the loop, above the arming tap at every corner, V
 
 # A switch of the DAC passes from off to on within 5 to 30 mV of its bit line, between 0.43
 # and 0.60 V over the corners and samples, and the bias lines jump there. t5 adds half of
@@ -285,9 +284,11 @@ def walk_plan(vdd):
     # point from a state taken 0.3 ms after it.
     # With vo1 still the reading never reaches the arming tap, and the arming latch's jump
     # stopped Newton in the sweep, so the start run arms the loop at state 1 by lifting h1.
-    # The latch holds itself from then on, and the sweep begins at state 2.
-    walk.to(1, "arm", gint=ON, gb=ON, gh1=ON, oh1=ARM_LIFT)
-    walk.to(1, gh1=OFF, oh1=0.0)
+    # int and b stay free there, as in a run of the macro: held, the arming edge stalled the
+    # transient at three of five ff_hot samples. The latch holds itself from then on, and
+    # the sweep begins at state 2.
+    walk.to(1, "arm", gh1=ON, oh1=ARM_LIFT)
+    walk.to(1, gint=ON, gb=ON, gh1=OFF, oh1=0.0)
     walk.mark("start")
 
     # CODE 0 AND THE FIT CODE
@@ -396,6 +397,7 @@ STILL = 2e-3                            # summed move of the slow nodes over the
 SLOW_NODES = ["v(xdut.xloop.b)", "v(h1)", "v(h2)", "v(xdut.xloop.om)"]
 T_LIMIT = 8e-3                          # the start run's transient, beyond every chunk
 ARM_LIMIT = 50e-6                       # arming after the release at most, s
+ARM_LIFT = 0.1                          # h1 over h2 that arms the loop, above the arming tap at every corner, V
 RELEASE_COLUMNS = ["v(xdut.xloop.hold)", "v(int)", "i(vsibc)", "v(en)", "v(xdut.xloop.xota.rz)",
                    "v(xdut.xcore.vcm)", "v(vcmq)"]
 AC_FIGURES = ["y11_re", "y11_im", "y21_re", "y21_im", "i22_re", "i22_im", "pre_gain"]

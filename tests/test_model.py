@@ -266,9 +266,11 @@ def test_walk_arms_the_loop_before_its_first_state():
     assert walk.marks["arm"] == (0, 1)
     arm = state_at(walk, 1)
     assert arm["gh1"] == model.ON and arm["oh1"] == model.ARM_LIFT > 0
-    assert arm["gint"] == model.ON and arm["gb"] == model.ON
+    # int and b are free while the loop arms, and held from the next state on
+    assert arm["gint"] == model.OFF and arm["gb"] == model.OFF
     start = state_at(walk, walk.marks["start"][0])
     assert start["gh1"] == model.OFF and start["oh1"] == 0.0
+    assert start["gint"] == model.ON and start["gb"] == model.ON
 
 
 def test_walk_sweeps_fcs_c_with_int_raised():

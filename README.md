@@ -148,7 +148,7 @@ CPU: `make sim` took 1 min 53 s of wall time (107 s of CPU) from a fresh clone i
 | cells/ | one SPICE subcircuit a file: fcs_a, fcs_bc, core (with the drawn core's device list), trim_dac, preamp, pi_ota, replica, release, amp_loop, cirquad |
 | layout/ | core.py (the drawn core, kit PCells placed and wired with gdstk), pcell.py (one PCell a KLayout run), plot.py (the picture), rules.py (LU.b and wide-metal spacing measured on the GDS), area.py (area estimate of the blocks not drawn yet) |
 | model/ | cirquad.va, the Verilog-A model of the macro |
-| benches/ | osc, restart, clamp, load, trim_range, vcm, supply_sweep, model and trim_model (command benches); codes, spectrum and aref_sweep (the model's records); resonator, ota, fcs, dac, detector, preamp_ref, vcmq (decks); supply (supply current by block) and release_stall (the release's stall count over moved enable edges), run outside the configurations |
+| benches/ | osc, start, restart, clamp, load, trim_range, vcm, supply_sweep, model and trim_model (command benches); codes, spectrum and aref_sweep (the model's records); resonator, ota, fcs, dac, detector, preamp_ref, vcmq, release, loop_bias (decks); supply (supply current by block) and release_stall (the release's stall count over moved enable edges), run outside the configurations |
 | cirquad/ | trim procedure, measurements, the model's block runs and fits, loop-gain and netlist helpers, gm/ID sweep, results table, the osc plots, the records' tables and plots, and the mismatch record's statistics (mismatch.py) |
 | requirements.txt | the pinned Python packages |
 | tests/ | pytest tests, with their own inputs in tests/cases/ and the planted faults in tests/faults/ |
