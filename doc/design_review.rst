@@ -271,9 +271,10 @@ signoff/core.toml`` (extracted).
        two states, two AC runs and one walked DC sweep, each from its
        state's node sets (failure notes, 'Model block runs in one walk'):
        8.0, 11.9 and 7.9 s of CPU at tt, ss_cold and ff_hot with the
-       previous loop. On the rebuilt loop (about 300 devices) they take 23 to
-       51 s, 0.34 to 0.55 of the model bench's own 3 ms transistor run
-       (model bench, 2026-12-26); not met and listed in signoff/pending.
+       previous loop. On the rebuilt loop they take 22 to 45 s, 0.29 to 0.54
+       of the model bench's own 3 ms transistor run (model bench in the
+       clean-clone CI run of 2026-12-26); not met and listed in
+       signoff/pending.
      - model bench ``cpu_blocks_s`` and ``cpu_blocks_ratio`` beside the
        model's and the transistors' run
    * - T6

@@ -911,3 +911,13 @@ The restart bench took the amplitude from 0.9 to 1.2 ms as its reference, but
 at ff_passives_wcs and fs_hot_hv the first start had not settled by then, so
 the first pulse's window never came within 10 % of it and the bench stopped.
 The pulses now start at 2 ms and the reference is taken from 1.7 to 2.0 ms.
+
+Model block runs stalled at the arming edge
+-------------------------------------------
+The model's start run arms the loop by lifting h1 above h2. With int and b held
+by the walk's strong ties while the OTA's hold opened, ngspice stopped with
+'timestep too small' at the arming edge in three of five ff_hot samples of the
+trim on the model (the CI run of 2026-12-26), and arming by the loop's own
+timeout stalled the same way at tt. Fix: int and b are free while the loop
+arms, as in a run of the macro, and held from the next state on; the five
+ff_hot samples and the model bench at the three corners then ran.
