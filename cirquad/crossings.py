@@ -4,6 +4,7 @@
 
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -38,22 +39,47 @@ FIGURES = [
     ("osc", "thd_pct", "THD (%)", "{:.2f}"),
     ("osc", "phase_deg", "phase vo1 to vo2 (deg)", "{:.2f}"),
     ("osc", "t90_ms", "start-up t90 (ms)", "{:.3f}"),
+    ("osc", "peak_ratio", "start envelope peak over the settled amplitude", "{:.2f}"),
+    ("osc", "settle_ms", "start settled within 10 % (ms)", "{:.3f}"),
     ("osc", "ripple_pct", "envelope ripple (%)", "{:.3f}"),
     ("osc", "overshoot_pct", "overshoot after the aref step (%)", "{:.1f}"),
     ("osc", "idd_ua", "supply current (uA)", "{:.2f}"),
 ]
 
-LINE = re.compile(r"^(\w+) (\w+): (.*)$")
+LINE = re.compile(r"^(\w+) (\w+)((?: \w+=[-+.\w]+)*): (.*)$")
+CONFIG = Path(__file__).resolve().parent.parent / "signoff" / "crossings.toml"
 
 
-def read_log(path, corner):
-    """{bench: {figure: text}} from one corner's log; a bench that failed keeps its message."""
-    benches = {}
+def own_points(config=CONFIG):
+    """{crossing: (temp, vdd)} from the configuration's corners."""
+    corners = tomllib.loads(Path(config).read_text())["corner"]
+    return {corner["name"]: (float(corner["temp"]), float(corner["vdd"])) for corner in corners}
+
+
+def point_of(text, own):
+    """(temp, vdd) of a log line's point, the crossing's own where the line names none."""
+    if not text.strip():
+        return own
+    values = dict(item.split("=") for item in text.split())
+    if set(values) != {"temp", "vdd"}:
+        raise ValueError(f"unexpected point '{text.strip()}'")
+    return (float(values["temp"]), float(values["vdd"]))
+
+
+def read_log(path, corner, own):
+    """{(temp, vdd): {bench: {figure: text}}} from one crossing's log; a bench that failed keeps
+    its message."""
+    points = {}
     for line in Path(path).read_text(errors="replace").splitlines():
         match = LINE.match(line.strip())
         if not match or match.group(2) != corner:
             continue
-        bench, _, rest = match.groups()
+        bench, _, where, rest = match.groups()
+        try:
+            point = point_of(where, own)
+        except ValueError as error:
+            sys.exit(f"crossings: {path}: {error}")
+        benches = points.setdefault(point, {})
         if not re.match(r"^\w+=\S", rest):
             benches[bench] = {"error": rest}
             continue
@@ -62,7 +88,7 @@ def read_log(path, corner):
             name, _, value = item.partition("=")
             figures[name.strip()] = value.strip()
         benches[bench] = figures
-    return benches
+    return points
 
 
 def cell(benches, bench, figure, fmt):
@@ -79,21 +105,36 @@ def cell(benches, bench, figure, fmt):
         return text
 
 
-def table(folder):
-    logs = {}
+def columns(folder):
+    """(label, benches) for each crossing at its own point, then for each other point that a
+    row runs the osc bench at."""
+    owns = own_points()
+    missing = [corner for corner in CORNERS if corner not in owns]
+    if missing:
+        sys.exit(f"crossings: {', '.join(missing)} not in {CONFIG}")
+    main, extra = [], []
     for corner in CORNERS:
         path = Path(folder) / f"{corner}.log"
         if not path.is_file():
             sys.exit(f"crossings: {path} not found; run make crossings first")
-        logs[corner] = read_log(path, corner)
+        points = read_log(path, corner, owns[corner])
+        main.append((corner, points.get(owns[corner], {})))
+        for point in sorted(points):
+            if point != owns[corner]:
+                extra.append((f"{corner} at {point[0]:g} C, {point[1]:g} V", points[point]))
+    return main + extra
+
+
+def table(folder):
+    found = columns(folder)
     lines = [".. list-table::", "   :header-rows: 1", ""]
     lines.append("   * - figure")
-    lines += [f"     - {corner}" for corner in CORNERS]
+    lines += [f"     - {label}" for label, _ in found]
     for bench, figure, label, fmt in FIGURES:
         lines.append(f"   * - {label}")
-        lines += [f"     - {cell(logs[corner], bench, figure, fmt)}" for corner in CORNERS]
-    failed = [f"{bench} at {corner}: {figures['error']}"
-              for corner in CORNERS for bench, figures in logs[corner].items() if "error" in figures]
+        lines += [f"     - {cell(benches, bench, figure, fmt)}" for _, benches in found]
+    failed = [f"{bench} at {label}: {figures['error']}"
+              for label, benches in found for bench, figures in benches.items() if "error" in figures]
     lines.append("")
     if failed:
         lines.append("Benches that failed:")

@@ -138,7 +138,7 @@ The mismatch record and the supply sweep above were run on the previous loop, wi
 
 The supply bench (benches/supply_sweep.py) runs the macro at a fixed code at 1.08, 1.2 and 1.32 V and prints IBA, IBB, the FCS tails, IBC, vcmq and the frequency per volt, so that the block that moves first is named before anything is resized. It found the bias source's 100 Mohm acting on a pin at a fixed level, the vcmq stack and the preamplifier's reference following vdd through DIBL, and the DAC's weights; the pin is now held a fixed drop below vdd and those branches are cascoded (doc/failures.rst, 'Frequency followed the supply at 18 %/V'). What is left, mostly FCS-B's short PMOS copies, FCS-A's output mirror and the amplitude's own supply slope, keeps the supply sensitivity above its 5 %/V target after three recorded steps; it is listed in signoff/pending. A PTAT part in the loop's tap difference centres the amplitude over temperature, and a degenerated DAC line gives the frequency the small positive slope that the weak-inversion pairs lack.
 
-The trim procedure, the supply current by block, the area, the plots of the sign-off run and the design figures of the block benches (`make blocks`, not bound by the limits) are in the cirquad datasheet (doc/datasheet.rst). The crossings of the specification's ranges that the three corners leave out are recorded in doc/crossings.rst, from `make crossings` on the previous loop; it was not rerun on the rebuilt loop, whose vcm and OTA margins, preamplifier start-up and restart rows signoff/crossings.toml runs at the eight crossings in CI.
+The trim procedure, the supply current by block, the area, the plots of the sign-off run and the design figures of the block benches (`make blocks`, not bound by the limits) are in the cirquad datasheet (doc/datasheet.rst). The crossings of the specification's ranges that the three corners leave out are recorded in doc/crossings.rst, from `make -j8 crossings` of 2026-12-26 on the rebuilt loop, misses included. signoff/crossings.toml runs the vcm and OTA margins, the preamplifier's start-up and the restart at the eight crossings in CI, and the osc bench's start-up, ripple and overshoot rows at ff_passives_wcs at 1.08 and 1.32 V.
 
 ## Using the project
 
@@ -156,7 +156,7 @@ Draw the core, compile the model, run the tests and run the sign-off of every co
 
     make check
 
-Other targets: `make model` compiles model/cirquad.va into build/model/cirquad.osdi, `make records` runs the long records on the model (the trim over 200 mismatch samples a corner, frequency against every code, a 2000-cycle spectrum and amplitude against aref) and writes their tables into doc/model_records.rst and their plots into doc/, `make layout` draws the core into build/gds/core.gds and its picture, `make plots` writes the datasheet's plots into doc/ from the osc runs of the last sign-off of signoff/cirquad.toml, `make gmid` rewrites the gm/ID tables in cirquad/gmid/ from ngspice sweeps at the three corners, `make blocks` runs each block bench at each corner, and `make crossings` runs the shortest bench of each block and the oscillator at the eight crossings. `make supply-sweep` runs the supply bench at 0, 27 and 70 C at each corner into build/supply_sweep. `make records-mismatch` runs the osc bench on transistors (extracted core, other blocks schematic) over 30 fixed mismatch seeds (`--seed 1001`) at each corner's worst point for amplitude and drift (tt 27 C 1.2 V, ss_cold 0 C 1.32 V, ff_hot 70 C 1.08 V) and writes the statistics into the datasheet with doc/mismatch_record.png; MISMATCH_CORNERS and MISMATCH_SEEDS narrow it.
+Other targets: `make model` compiles model/cirquad.va into build/model/cirquad.osdi, `make records` runs the long records on the model (the trim over 200 mismatch samples a corner, frequency against every code, a 2000-cycle spectrum and amplitude against aref) and writes their tables into doc/model_records.rst and their plots into doc/, `make layout` draws the core into build/gds/core.gds and its picture, `make plots` writes the datasheet's plots into doc/ from the osc runs of the last sign-off of signoff/cirquad.toml, `make gmid` rewrites the gm/ID tables in cirquad/gmid/ from ngspice sweeps at the three corners, `make blocks` runs each block bench at each corner, and `make -j8 crossings` runs the shortest bench of each block and the oscillator at the eight crossings, one crossing a job, and writes doc/crossings.rst. `make supply-sweep` runs the supply bench at 0, 27 and 70 C at each corner into build/supply_sweep. `make records-mismatch` runs the osc bench on transistors (extracted core, other blocks schematic) over 30 fixed mismatch seeds (`--seed 1001`) at each corner's worst point for amplitude and drift (tt 27 C 1.2 V, ss_cold 0 C 1.32 V, ff_hot 70 C 1.08 V) and writes the statistics into the datasheet with doc/mismatch_record.png; MISMATCH_CORNERS and MISMATCH_SEEDS narrow it.
 
 CPU: `make sim` took 1 min 53 s of wall time (107 s of CPU) from a fresh clone in a new Python venv with an empty HOME, the pip install and the PCells of the layout included (2026-12-25, previous loop; not rerun). The rebuilt loop has about 300 MOS devices against 95, and one osc point (the trim's runs at 27 C and 1.2 V, then the run from the enable edge with the aref step) took 214 s of CPU at tt, signoff's core extraction included, while another run shared the machine (`/usr/bin/time signoff sim signoff/cirquad.toml osc --corner tt --samples 0 --at temp=27 --at vdd=1.2 -j 1`, 2026-12-26; 61 s with the previous loop). The model bench's block runs took 22, 45 and 24 s of CPU at tt, ss_cold and ff_hot, 0.29 to 0.54 of the same 3 ms run on transistors (CI run). The whole of .ci/run took 36 min 23 s of wall time and 226 CPU-min on 8 cores in a clean clone with an empty HOME and CI=true, on an otherwise idle machine (2026-12-26), above the 30 min aim; it builds the gm/ID tables, the layout and the model and runs the tests and the three sign-offs. With the previous loop it took 8 min 30 s and 9 min 39 s (2026-12-25).
 
