@@ -17,6 +17,7 @@ Vref refp 0 0.281
 Vrefn refn 0 0.319
 Vinn inn 0 0.638
 Vhold hold 0 0
+Varm arm 0 {vdd}
 Esv sv 0 int 0 1
 Rsv sv svf 1G
 Csv svf 0 1
@@ -24,7 +25,7 @@ Binp inq 0 V=0.600+(v(svf)-0.74)
 Vac inp inq dc 0 ac 0
 
 * LOOP BROKEN AT THE SECOND STAGE GATE
-XOTA vdd 0 inp inn refp refn b fb int pl iba hold start pi_ota
+XOTA vdd 0 inp inn refp refn b fb int pl iba hold arm start pi_ota
 Vstart start 0 0.6
 Vinj fb b dc 0 ac 1
 

@@ -68,7 +68,7 @@ XPTN rhi png vss vss sg13_lv_nmos w=4u l=8u ad=1.16p as=1.16p pd=8.58u ps=8.58u 
 
 * PI INTEGRATOR
 * Inputs crossed, so int rises with the amplitude as the NMOS steering pair needs.
-XOTA vdd vss h2 h1 rlo rhi b b int pl iba armedb vst pi_ota
+XOTA vdd vss h2 h1 rlo rhi b b int pl iba armedb arm vst pi_ota
 
 * START LEVEL
 * vr is the steering pair's reference, a Vsg and 0.1 V below vdd. During the hold a tenfold

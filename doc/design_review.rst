@@ -7,7 +7,8 @@ table keeps each finding, its fix and the test or run that covers it in this
 project. A second reading of the plan added the cases R1 to R3; the review of
 the first cut added R4 to R7 and SR1 to SR5; the review of the landed design
 added T1 to T6 and N1 to N5; the reading of its waveforms added M1 to M4 and
-V1 to V3, against the loop rebuilt with time constants from IBA. "Covered"
+V1 to V3, against the loop rebuilt with time constants from IBA; the run at
+the crossings added X1. "Covered"
 names a bench or test
 that exists and runs; where that run still misses a figure, signoff/pending
 says so. Figures of the osc, restart, clamp, ota, vcm and preamp_ref benches
@@ -209,10 +210,10 @@ signoff/core.toml`` (extracted).
        Miller node is held by a replica of the second stage and int is tied
        to the start level.
      - ``clamp`` bench ``ibc_move_20us_pct`` on the rebuilt loop, where the
-       OTA stays held until the loop is armed: 0.75 % (tt) and 0.72 %
-       (ss_cold), met; 72 % at ff_hot, where the reading passes the arming
-       tap within 20 us of the release (signoff run of 2026-12-26); listed
-       in signoff/pending
+       OTA stays held until the loop is armed: 0.70 % (tt) and 0.72 %
+       (ss_cold), met; 30.1 % at ff_hot, where the arming comparator's
+       mirror is below 4 UT and arms the loop as the hold falls (signoff run
+       of 2026-12-26); listed in signoff/pending
    * - SR5
      - An 82 x 82 um cap_cmim breaks the kit's 5625 um2 limit a MIM device.
      - blocks DRC
@@ -337,18 +338,20 @@ signoff/core.toml`` (extracted).
        node onto vo1 gives a defined start charge. The osc bench prints
        peak_ratio and settle_ms from the release (before it vo1 sits on vcm).
      - osc ``peak_ratio`` and ``settle_ms``, rows start_peak and start_settle
-       (nominal, the drift points and the samples); ``start`` bench. Peak 1.03
-       to 1.96 and settling 0.32 to 1.14 ms over the points of ``signoff run
-       signoff/cirquad.toml`` (2026-12-26): the ring is gone (old design 5.1
-       at tt on the same measure), the 1.3 and 50-cycle targets are not met
-       everywhere; listed in signoff/pending
+       (nominal, the drift points and the samples); ``start`` bench. Peak 1.09
+       to 1.56 and settling 0.16 to 0.93 ms over the points of ``signoff run
+       signoff/cirquad.toml`` (2026-12-26), up to 1.73 and 1.12 ms over the
+       samples: the ring is gone (old design 5.1 at tt on the same measure),
+       the 1.3 and 50-cycle targets are not met everywhere; listed in
+       signoff/pending
    * - M2
      - Loop overshoot after the aref step up to 24.1 % on held-out ff seeds.
      - margin risk on loop_overshoot
      - The PI network's zero and pole follow IBA (pseudo-resistor); the
        window of IBC is six replica units a step.
-     - osc ``overshoot_pct`` (row loop_overshoot): up to 23.1 % at ff, 70 C,
-       1.08 V in the sign-off run; the 15 % target is not met; listed in
+     - osc ``overshoot_pct`` (row loop_overshoot): up to 23.0 % at ff, 70 C,
+       1.08 V in the sign-off run, 27.0 % on an ff_hot sample and 27.4 % at
+       ff_passives_wcs, 1.08 V; the 15 % target is not met; listed in
        signoff/pending
    * - M3
      - Supply current 5.66 uA at tt against 6 uA, with more IBA copies coming.
@@ -362,7 +365,7 @@ signoff/core.toml`` (extracted).
      - blocks the area budget
      - RF, RM, RZ, the release delay and its output resistors went (gm-C
        means, a pseudo-resistor, I t / C from IBA copies).
-     - ``python3 layout/area.py build/gds/core.gds``: 17,354 um2 of rhigh
+     - ``python3 layout/area.py build/gds/core.gds``: 17,524 um2 of rhigh
        body in the loop (target 20,000); the macro is still estimated far
        above 0.13 mm2 until it is drawn
    * - V1
@@ -374,8 +377,8 @@ signoff/core.toml`` (extracted).
        arming comparator on a tap of the string), then the floor steps to 8
        units and the OTA is freed; a timeout about ten cycles after the
        release arms the loop when the start level is above the need.
-     - osc ``peak_ratio`` at ss_cold and at ff, 70 C, 1.08 V (1.71 and
-       1.87): the replica predicts the needed IBC only within 11 to 16
+     - osc ``peak_ratio`` at ss_cold and at ff, 70 C, 1.08 V (1.56 and
+       1.21): the replica predicts the needed IBC only within 11 to 16
        units, so no start level is both below the need and near it (failure
        notes, 'Start level from vr'); listed in signoff/pending
    * - V2
@@ -397,3 +400,10 @@ signoff/core.toml`` (extracted).
        filtered enable, whose fall also resets the delay within about 10 ns.
      - ``restart`` bench with en low for 20 ns, 80 ns, 1 us, 5 us, 1 ms and a
        1 us pulse inside a hold (rows restart_peak_* and restart_settle_*)
+   * - X1
+     - ff, wcs passives, 70 C: t90 1.60 ms. The freed int jumped 0.3 V, as
+       vst's fall at en had dragged b below vss.
+     - blocks startup
+     - A copy of M6 at M7's current holds b until armed.
+     - signoff/crossings.toml rows startup, ripple at ff_passives_wcs: 0.51,
+       0.46 ms

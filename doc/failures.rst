@@ -921,3 +921,45 @@ trim on the model (the CI run of 2026-12-26), and arming by the loop's own
 timeout stalled the same way at tt. Fix: int and b are free while the loop
 arms, as in a run of the macro, and held from the next state on; the five
 ff_hot samples and the model bench at the three corners then ran.
+
+Start-up at ff with wcs passives
+--------------------------------
+At ff_passives_wcs (ff, rhigh and cap_cmim at wcs, 70 C) the osc bench's t90
+was 1.595 ms at 1.32 V and 1.603 ms at 1.08 V against the specification's
+1.5 ms (``make crossings`` of 2026-12-26, extracted core). Waveforms of the
+start at the trimmed code 39 with the loop's nodes probed showed the loop
+armed 13 to 17 us after the release with int at its start level (0.92 and
+0.73 V), then int rising to 1.21 and 1.01 V within a few microseconds as the
+OTA was freed. The integrator brought it down at about 0.8 V/ms, past the need
+(0.76 and 0.59 V) to 0.56 and 0.39 V, while the envelope decayed to a quarter,
+overshot to 1.5 times and rang below 90 % until 1.6 ms.
+
+Cause: when en rises, vst falls from vdd to the start level and drags the
+OTA's Miller node b below vss through CI. b's replica sources only 20 nA into
+15 pF, so at the arming b was 0.05 to 0.11 V against its operating level of
+0.24 to 0.36 V, and int rose until M6 took up M7's current. The same step of
+0.16 to 0.30 V came at tt and ff_hot; at ss_cold b had come back in time.
+
+Attempts, each a start at the trimmed code from the enable edge at
+ff_passives_wcs (both supplies) and at the three corners' nominal points,
+then ``signoff run signoff/cirquad.toml`` on a copy of the tree:
+
+- A copy of M6 and RS6 at M7's current holds bq beside the replica until the
+  loop is armed, switched off at its source by armedb: t90 0.49 and 0.45 ms,
+  peak 1.15 and 1.25, int rising by 0.06 V at the arming. In the sign-off run
+  ngspice stopped with 'timestep too small' in the restart bench at ss_cold
+  and in the trim on the model at ff_hot sample 5 (at the arming edge of its
+  block run), where bb stepped from its diode level to vdd within about
+  0.1 us.
+- The same copy cut at its PMOS source by arm, which rises over some
+  microseconds, with its diode left in place so that bb never leaves its
+  level (adopted): t90 0.51 and 0.46 ms, and both runs that had stopped ran
+  through.
+
+The comparator that arms the loop was found not to work at ff, 70 C: its
+NMOS mirror's diode sits at about 44 mV (1.5 UT), so kb stays within 0.06 V
+of vss during the hold whatever the reading, and arm rises as soon as the
+hold falls. At tt, code 32, its output fell about 30 us after the release
+while the reading stayed below 3.3 mV, against a 27.6 mV arming tap. This is
+why the loop is armed within 20 us at ff_hot
+(the design review's SR4). It was left as it is, listed in signoff/pending.

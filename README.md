@@ -55,43 +55,43 @@ The macro has no clocked logic. The trim bits drive the DAC's switches directly,
 | row | limit | unit | netlist | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | freq_trimmed | ≥ 49.25 and ≤ 50.75 | kHz | extracted core, other blocks schematic | 50.05 | 49.97 | 50.04 |
-| drift | ≥ -6 and ≤ 6 | % | extracted core, other blocks schematic | -2.06 to 1.24 | -1.987 to 1.244 | -2.722 to 1.318 |
+| drift | ≥ -6 and ≤ 6 | % | extracted core, other blocks schematic | -2.063 to 1.236 | -1.97 to 1.251 | -2.722 to 1.318 |
 | phase | ≥ 87 and ≤ 93 | deg | extracted core, other blocks schematic | 91.21 | 91.02 | 91.4 |
-| amplitude | ≥ 22.5 and ≤ 37.5 | mV | extracted core, other blocks schematic | 28.37 to 32.06 | 29.16 to 33.13 | 28.57 to 31.78 |
-| thd | ≤ 3 | % | extracted core, other blocks schematic | 0.3142 | 0.5968 | 0.6896 |
-| startup | ≤ 1.5 | ms | extracted core, other blocks schematic | 0.5497 | 0.1174 | 0.3228 |
-| ripple | ≤ 10 | % | extracted core, other blocks schematic | 0.01011 | 0.4434 | 0.002066 |
+| amplitude | ≥ 22.5 and ≤ 37.5 | mV | extracted core, other blocks schematic | 28.41 to 32.05 | 29.19 to 33.11 | 28.62 to 31.76 |
+| thd | ≤ 3 | % | extracted core, other blocks schematic | 0.3142 | 0.5974 | 0.6896 |
+| startup | ≤ 1.5 | ms | extracted core, other blocks schematic | 0.2639 | 0.1174 | 0.1684 |
+| ripple | ≤ 10 | % | extracted core, other blocks schematic | 0.002951 | 0.3083 | 0.002142 |
 | supply_current | ≤ 6 | uA | extracted core, other blocks schematic | 5.835 | not bound | not bound |
 | thd_typical (stretch) | ≤ 1.5 | % | extracted core, other blocks schematic | 0.3142 | not bound | not bound |
 | current_quadrature | ≥ 87 and ≤ 93 | deg | extracted core, other blocks schematic | 88.61 | not bound | not bound |
-| loop_overshoot | ≤ 25 | % | extracted core, other blocks schematic | 9.729 | 0.4471 | 20.86 |
+| loop_overshoot | ≤ 25 | % | extracted core, other blocks schematic | 9.595 | 0.3816 | 20.04 |
 | ota_phase_margin | ≥ 45 | deg | schematic | 145.7 | 138.4 | 143.8 |
 | vcm_phase_margin | ≥ 45 | deg | extracted core | 67.24 | 64.25 | 65.11 |
-| model_agreement | ≥ -3 and ≤ 3 | % | model against extracted core, other blocks schematic | -0.8521 | -0.9519 | -0.614 |
-| model_trim | ≥ 49.25 and ≤ 50.75 | kHz | model, parameters from extracted core, other blocks schematic | 49.81 to 50.13 | 49.86 to 50.18 | 49.76 to 50.08 |
-| start_peak | ≤ 1.3 |  | extracted core, other blocks schematic | 1.439 | 1.71 | 1.379 |
-| start_peak_points | ≤ 1.3 |  | extracted core, other blocks schematic | 1.317 to 1.964 | 1.323 to 1.752 | 1.031 to 1.869 |
-| start_peak_samples | ≤ 1.3 |  | extracted core, other blocks schematic | 1.234 to 1.722 | 1.544 to 1.858 | 1.194 to 1.792 |
-| start_settle | ≤ 1 | ms | extracted core, other blocks schematic | 0.8754 | 0.9932 | 0.4633 |
-| start_settle_points | ≤ 1 | ms | extracted core, other blocks schematic | 0.5242 to 1.137 | 0.9932 to 1.173 | 0.3242 to 0.6662 |
-| start_settle_samples | ≤ 1 | ms | extracted core, other blocks schematic | 0.7992 to 0.9545 | 0.8698 to 1.156 | 0.3878 to 0.6806 |
-| start_amplitude | ≥ 22.5 and ≤ 37.5 | mV | extracted core, other blocks schematic | 29.21 | 29.23 | 31.06 |
-| restart | ≤ 1.5 | ms | extracted core, other blocks schematic | 0.2294 | 0.1257 | 0.1718 |
-| restart_peak_20ns | ≤ 1.3 |  | extracted core, other blocks schematic | 1 | 1.002 | 0.9999 |
+| model_agreement | ≥ -3 and ≤ 3 | % | model against extracted core, other blocks schematic | -0.8522 | -0.9524 | -0.6141 |
+| model_trim | ≥ 49.25 and ≤ 50.75 | kHz | model, parameters from extracted core, other blocks schematic | 49.81 to 50.13 | 49.86 to 50.18 | 49.73 to 50.06 |
+| start_peak | ≤ 1.3 |  | extracted core, other blocks schematic | 1.118 | 1.564 | 1.086 |
+| start_peak_points | ≤ 1.3 |  | extracted core, other blocks schematic | 1.107 to 1.307 | 1.118 to 1.564 | 1.086 to 1.266 |
+| start_peak_samples | ≤ 1.3 |  | extracted core, other blocks schematic | 1.101 to 1.172 | 1.366 to 1.731 | 1.056 to 1.249 |
+| start_settle | ≤ 1 | ms | extracted core, other blocks schematic | 0.4758 | 0.9326 | 0.1597 |
+| start_settle_points | ≤ 1 | ms | extracted core, other blocks schematic | 0.4033 to 0.5857 | 0.6305 to 0.9326 | 0.1597 to 0.3375 |
+| start_settle_samples | ≤ 1 | ms | extracted core, other blocks schematic | 0.4192 to 0.5964 | 0.8123 to 1.116 | 0.1389 to 0.3186 |
+| start_amplitude | ≥ 22.5 and ≤ 37.5 | mV | extracted core, other blocks schematic | 29.64 | 29.2 | 31.06 |
+| restart | ≤ 1.5 | ms | extracted core, other blocks schematic | 0.2434 | 0.1257 | 0.1926 |
+| restart_peak_20ns | ≤ 1.3 |  | extracted core, other blocks schematic | 1.001 | 1.001 | 1 |
 | restart_settle_20ns | ≤ 1 | ms | extracted core, other blocks schematic | 0 | 0 | 0 |
-| restart_peak_80ns | ≤ 1.3 |  | extracted core, other blocks schematic | 0.9998 | 1.002 | 1 |
+| restart_peak_80ns | ≤ 1.3 |  | extracted core, other blocks schematic | 1 | 1.001 | 0.9998 |
 | restart_settle_80ns | ≤ 1 | ms | extracted core, other blocks schematic | 0 | 0 | 0 |
-| restart_peak_1us | ≤ 1.3 |  | extracted core, other blocks schematic | 1.142 | 1.359 | 1.091 |
-| restart_settle_1us | ≤ 1 | ms | extracted core, other blocks schematic | 0.4762 | 0.7671 | 0.1712 |
-| restart_peak_5us | ≤ 1.3 |  | extracted core, other blocks schematic | 1.138 | 1.352 | 1.085 |
-| restart_settle_5us | ≤ 1 | ms | extracted core, other blocks schematic | 0.4766 | 0.7675 | 0.1715 |
-| restart_peak_1ms | ≤ 1.3 |  | extracted core, other blocks schematic | 1.288 | 1.157 | 1.486 |
-| restart_settle_1ms | ≤ 1 | ms | extracted core, other blocks schematic | 0.823 | 0.5934 | 0.499 |
-| restart_peak_hold | ≤ 1.3 |  | extracted core, other blocks schematic | 1.133 | 1.416 | 1.083 |
-| restart_settle_hold | ≤ 1 | ms | extracted core, other blocks schematic | 0.4762 | 0.8109 | 0.1884 |
+| restart_peak_1us | ≤ 1.3 |  | extracted core, other blocks schematic | 1.133 | 1.422 | 1.101 |
+| restart_settle_1us | ≤ 1 | ms | extracted core, other blocks schematic | 0.4762 | 0.8109 | 0.2918 |
+| restart_peak_5us | ≤ 1.3 |  | extracted core, other blocks schematic | 1.131 | 1.42 | 1.102 |
+| restart_settle_5us | ≤ 1 | ms | extracted core, other blocks schematic | 0.4958 | 0.8113 | 0.292 |
+| restart_peak_1ms | ≤ 1.3 |  | extracted core, other blocks schematic | 1.129 | 1.513 | 1.103 |
+| restart_settle_1ms | ≤ 1 | ms | extracted core, other blocks schematic | 0.4964 | 0.8779 | 0.2923 |
+| restart_peak_hold | ≤ 1.3 |  | extracted core, other blocks schematic | 1.132 | 1.476 | 1.101 |
+| restart_settle_hold | ≤ 1 | ms | extracted core, other blocks schematic | 0.4954 | 0.8547 | 0.2918 |
 | preamp_start | ≥ 40 | mV | schematic | 61.42 | 55.55 | 70.94 |
-| recover_from_upper_limit | ≤ 1.5 | ms | extracted core, other blocks schematic | 0.5364 | 0.7562 | 0.4522 |
-| recover_from_floor | ≤ 1.5 | ms | extracted core, other blocks schematic | 0.4577 | 0.6356 | 0.4981 |
+| recover_from_upper_limit | ≤ 1.5 | ms | extracted core, other blocks schematic | 0.5191 | 0.7725 | 0.4524 |
+| recover_from_floor | ≤ 1.5 | ms | extracted core, other blocks schematic | 0.4405 | 0.629 | 0.4983 |
 | lu_b | ≤ 20 | um | drawn core (GDS) | 5.9 | 5.9 | 5.9 |
 | wide_metal_spacing | ≤ 0 |  | drawn core (GDS) | 0 | 0 | 0 |
 | core_phase | ≥ 87 and ≤ 93 | deg | extracted core | 90.37 | 90.57 | 90.06 |
@@ -101,23 +101,23 @@ Figures from `signoff run signoff/cirquad.toml and signoff/core.toml in the clea
 
 Rows judged on both netlists: the core's own phase (core_phase) is 90.37, 90.57 and 90.06 degrees extracted (`signoff run signoff/core.toml`, 2026-12-26); it was not rerun on the schematic core after the hold switches went in. The vcm buffer's margin on the schematic core is 71.9, 68.1 and 68.6 degrees, and 68.4, 95.2 and 66.4 degrees during the hold with C1, C2 and their loads on vcm (`signoff sim signoff/cirquad.toml vcm --corner C --schematic`, 2026-12-26). The oscillator rows were not rerun on the schematic core.
 
-In the clean-clone CI run of 2026-12-26 signoff/core.toml and signoff/crossings.toml ended SIGNOFF PASS and signoff/cirquad.toml SIGNOFF OPEN: every locked row of the specification is met, and the open items are the rebuilt loop's own start rows (start_peak at the nominal points, the drift points and the samples, start_settle at the drift points and the samples, and the restarts' peaks after 1 us, 5 us, 1 ms and inside a hold), each listed in signoff/pending with its best figure and attempts. The pending list also holds the plan's targets that are missed or not re-measured on the rebuilt loop (overshoot, supply current, the amplitude's and the frequency's supply sensitivity, the amplitude sigma over 30 seeds), the design review's SR4 at ff_hot and T5, the parts of the plan not built yet (the 10 to 100 kHz range, the frequency lock, the DAC and the loop drawn) and a find in the kit's DRC deck. The design review's T6 (the start-up dip) is closed: dip_ratio is 0.85 or more in every osc run.
+In the clean-clone CI run of 2026-12-26 signoff/core.toml ended SIGNOFF PASS, and signoff/cirquad.toml and signoff/crossings.toml SIGNOFF OPEN. Every locked row of the specification is met at the three corners. The open items of signoff/cirquad.toml are the rebuilt loop's own start rows (start_peak at the nominal points, the drift points and the samples, start_settle over the samples, and the restarts' peaks after 1 us, 5 us, 1 ms and inside a hold), each listed in signoff/pending with its best figure and attempts. signoff/crossings.toml misses the loop_overshoot row's 25 % at ff_passives_wcs (26.0 and 27.4 %), which is listed with the same row's misses at points of the ranges that no corner runs and on two ff_hot samples. The pending list also holds the plan's targets that are missed or not re-measured on the rebuilt loop (overshoot, supply current, the amplitude's and the frequency's supply sensitivity, the amplitude sigma over 30 seeds), the design review's SR4 at ff_hot and T5, the parts of the plan not built yet (the 10 to 100 kHz range, the frequency lock, the DAC and the loop drawn) and a find in the kit's DRC deck. The design review's T6 (the start-up dip) is closed: dip_ratio is 0.85 or more in every osc run.
 
 ## Amplitude loop and start
 
-Every time constant of the loop is a current from IBA over a capacitor, so the loop runs the same number of cycles at every code and, later, at every frequency: the preamplifier's mean is a gm-C follower (IBA/32 into 4.5 pF), the followers' droop is IBA/40, the integrator's tails are IBA/8, the PI zero and pole come from a pseudo-resistor whose twins run at IBA/32, and the release delay is IBA/8 discharging 2.6 pF. The preamplifier reads vo1 against vcmq; the resistor ratio that sets its gain stays. When en rises, switches in the core hold vo1 and vo2 on vcm for about 3.5 cycles while the vcm buffer drives C1 and C2 in a hold mode of its own. At the release a 26 fF capacitor puts a defined start charge on vo1, and the resonator grows with int held at a start level and two of the eight floor units of IBC off. When the reading passes 80 % of the tap difference, or about ten cycles after the release at the latest, the loop is armed: the floor steps to eight units and the integrator is freed. Every enable-gated device takes ena, the release block's filtered enable.
+Every time constant of the loop is a current from IBA over a capacitor, so the loop runs the same number of cycles at every code and, later, at every frequency: the preamplifier's mean is a gm-C follower (IBA/32 into 4.5 pF), the followers' droop is IBA/40, the integrator's tails are IBA/8, the PI zero and pole come from a pseudo-resistor whose twins run at IBA/32, and the release delay is IBA/8 discharging 2.6 pF. The preamplifier reads vo1 against vcmq; the resistor ratio that sets its gain stays. When en rises, switches in the core hold vo1 and vo2 on vcm for about 3.5 cycles while the vcm buffer drives C1 and C2 in a hold mode of its own. At the release a 26 fF capacitor puts a defined start charge on vo1, and the resonator grows with int held at a start level and two of the eight floor units of IBC off. When the reading passes 80 % of the tap difference, or about ten cycles after the release at the latest, the loop is armed: the floor steps to eight units and the integrator is freed. Until then a copy of the OTA's second stage holds its Miller node at the operating level, so int leaves the start level without a step. At ff, 70 C the arming comparator does not hold the loop off, and it is armed as the hold falls (listed in signoff/pending with the design review's SR4). Every enable-gated device takes ena, the release block's filtered enable.
 
 The plan's targets for the rebuilt loop, on the extracted core with the other blocks as schematics (`signoff run signoff/cirquad.toml` in the clean-clone CI run of 2026-12-26, unless named):
 
 | target | plan | result | run |
 |---|---|---|---|
-| envelope peak after en over the settled amplitude (from the release; vo1 sits on vcm before it) | at most 1.3 | 1.38 to 1.71 at the nominal points, 1.03 to 1.96 over the drift points, up to 1.86 over the samples; not met | rows start_peak, start_peak_points, start_peak_samples |
-| within 10 % of the settled amplitude after en | at most 50 cycles (1.0 ms) | 0.46 to 0.99 ms at the nominal points, up to 1.17 ms at the drift points and 1.16 ms over the samples; not met everywhere | rows start_settle, start_settle_points, start_settle_samples |
-| restarts after en low for 20 ns, 80 ns, 1 us, 5 us, 1 ms and inside a hold | the same | peak 1.00 to 1.49, settling at most 0.82 ms; the peak is not met after 1 us, 5 us and inside a hold at ss_cold and after 1 ms at ff_hot | restart bench rows |
-| loop overshoot after the aref step | at most 15 % | 0.4 to 20.9 % (23.1 % at ff, 70 C, 1.08 V); not met | row loop_overshoot and the drift points |
-| amplitude per volt of supply | at most 5 %/V | -20 to -27 %/V at 0 and 70 C; not met | the drift row's points (make supply-sweep not rerun) |
+| envelope peak after en over the settled amplitude (from the release; vo1 sits on vcm before it) | at most 1.3 | 1.09 to 1.56 at the nominal points and over the drift points, up to 1.73 over the samples; not met at ss_cold and at tt, 70 C, 1.08 V (1.31) | rows start_peak, start_peak_points, start_peak_samples |
+| within 10 % of the settled amplitude after en | at most 50 cycles (1.0 ms) | 0.16 to 0.93 ms at the nominal points and over the drift points, up to 1.12 ms over the samples; not met on two ss_cold samples | rows start_settle, start_settle_points, start_settle_samples |
+| restarts after en low for 20 ns, 80 ns, 1 us, 5 us, 1 ms and inside a hold | the same | peak 1.00 to 1.51, settling at most 0.88 ms; the peak is not met after 1 us, 5 us, 1 ms and inside a hold at ss_cold | restart bench rows |
+| loop overshoot after the aref step | at most 15 % | 0.4 to 20.0 % (23.0 % at ff, 70 C, 1.08 V, 27.0 % on an ff_hot sample, 27.4 % at ff_passives_wcs, 1.08 V); not met | row loop_overshoot, the drift points and samples; `make crossings` |
+| amplitude per volt of supply | at most 5 %/V | -20 to -28 %/V at 0 and 70 C; not met | the drift row's points (make supply-sweep not rerun) |
 | supply current at tt | at most 5.4 uA | 5.84 uA; not met (limit 6 uA) | row supply_current |
-| the loop's rhigh body | at most 20,000 um2 | 17,354 um2 (was 50,227 um2) | `python3 layout/area.py build/gds/core.gds` |
+| the loop's rhigh body | at most 20,000 um2 | 17,524 um2 (was 50,227 um2) | `python3 layout/area.py build/gds/core.gds` |
 | vcm buffer's margin with C1 and C2 on it | at least 45 degrees | 62.3, 89.8 and 59.2 degrees at tt, ss_cold and ff_hot (extracted core); the restart bench reads vcm 1.9, -10.0 and 12.6 mV from vcmq at the release | vcm bench, pm_hold_deg |
 
 The ring of the old start is gone (its envelope peaked at 5.1 times at tt on the same measure), but the start level is a compromise. The damping replica predicts the IBC that the resonator needs only within 11 to 16 of its units over the corners, so a start level that grows the envelope at one corner overshoots at another once the loop is armed, and one above the need at tt, 70 C, 1.08 V left the resonator decaying until the timeout was added. Three start levels were tried and recorded (doc/failures.rst, 'Start level from vr'); the best is the self-biased inverter used now. The rows that miss are listed in signoff/pending with their best figures.
@@ -129,8 +129,8 @@ The specification's limits hold with room over every supply and temperature poin
 | target | plan | result | run |
 |---|---|---|---|
 | drift at every corner's four points (0 and 70 C, 1.08 and 1.32 V), no mismatch | within 3 % | -2.72 to +1.32 % (worst at ff, 70 C, 1.08 V) | the drift row's points in `signoff run signoff/cirquad.toml`, 2026-12-26 |
-| amplitude at the same points and the nominal ones | 30 mV within 10 % | 27.8 to 32.1 mV | the same run |
-| frequency per volt of supply, 0, 27 and 70 C at each corner | at most 5 %/V | 6.0 to 9.6 %/V with the previous loop, not met (from 15.5 to 20.3 %/V); 6.0 to 9.3 %/V from the drift row's points of the rebuilt loop | `make supply-sweep` of 2026-12-25; the drift points of 2026-12-26 |
+| amplitude at the same points and the nominal ones | 30 mV within 10 % | 27.8 to 32.0 mV | the same run |
+| frequency per volt of supply, 0, 27 and 70 C at each corner | at most 5 %/V | 6.0 to 9.6 %/V with the previous loop, not met (from 15.5 to 20.3 %/V); 6.1 to 9.3 %/V from the drift row's points of the rebuilt loop | `make supply-sweep` of 2026-12-25; the drift points of 2026-12-26 |
 | amplitude sigma over 30 seeds at each corner's worst point (previous loop) | at most 5 % | 1.21 mV (4.1 %) at tt, 1.35 mV (4.6 %) at ss_cold, 1.51 mV (4.7 %) at ff_hot | `make records-mismatch` |
 | every seed inside the limits, mean inside them by three sigma | | met at every corner: amplitude 26.8 to 36.9 mV, drift +0.62 to +2.00 % (ss_cold, 0 C, 1.32 V) and -3.81 to -1.61 % (ff_hot, 70 C, 1.08 V); the datasheet has the table and doc/mismatch_record.png | `make records-mismatch` |
 
