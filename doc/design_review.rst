@@ -272,7 +272,7 @@ signoff/core.toml`` (extracted).
        two states, two AC runs and one walked DC sweep, each from its
        state's node sets (failure notes, 'Model block runs in one walk'):
        8.0, 11.9 and 7.9 s of CPU at tt, ss_cold and ff_hot with the
-       previous loop. On the rebuilt loop they take 22 to 45 s, 0.29 to 0.54
+       previous loop. On the rebuilt loop they take 17 to 23 s, 0.38 to 0.40
        of the model bench's own 3 ms transistor run (model bench in the
        clean-clone CI run of 2026-12-26); not met and listed in
        signoff/pending.

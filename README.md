@@ -158,7 +158,7 @@ Draw the core, compile the model, run the tests and run the sign-off of every co
 
 Other targets: `make model` compiles model/cirquad.va into build/model/cirquad.osdi, `make records` runs the long records on the model (the trim over 200 mismatch samples a corner, frequency against every code, a 2000-cycle spectrum and amplitude against aref) and writes their tables into doc/model_records.rst and their plots into doc/, `make layout` draws the core into build/gds/core.gds and its picture, `make plots` writes the datasheet's plots into doc/ from the osc runs of the last sign-off of signoff/cirquad.toml, `make gmid` rewrites the gm/ID tables in cirquad/gmid/ from ngspice sweeps at the three corners, `make blocks` runs each block bench at each corner, and `make -j8 crossings` runs the shortest bench of each block and the oscillator at the eight crossings, one crossing a job, and writes doc/crossings.rst. `make supply-sweep` runs the supply bench at 0, 27 and 70 C at each corner into build/supply_sweep. `make records-mismatch` runs the osc bench on transistors (extracted core, other blocks schematic) over 30 fixed mismatch seeds (`--seed 1001`) at each corner's worst point for amplitude and drift (tt 27 C 1.2 V, ss_cold 0 C 1.32 V, ff_hot 70 C 1.08 V) and writes the statistics into the datasheet with doc/mismatch_record.png; MISMATCH_CORNERS and MISMATCH_SEEDS narrow it.
 
-CPU: `make sim` took 1 min 53 s of wall time (107 s of CPU) from a fresh clone in a new Python venv with an empty HOME, the pip install and the PCells of the layout included (2026-12-25, previous loop; not rerun). The rebuilt loop has about 300 MOS devices against 95, and one osc point (the trim's runs at 27 C and 1.2 V, then the run from the enable edge with the aref step) took 214 s of CPU at tt, signoff's core extraction included, while another run shared the machine (`/usr/bin/time signoff sim signoff/cirquad.toml osc --corner tt --samples 0 --at temp=27 --at vdd=1.2 -j 1`, 2026-12-26; 61 s with the previous loop). The model bench's block runs took 22, 45 and 24 s of CPU at tt, ss_cold and ff_hot, 0.29 to 0.54 of the same 3 ms run on transistors (CI run). The whole of .ci/run took 36 min 23 s of wall time and 226 CPU-min on 8 cores in a clean clone with an empty HOME and CI=true, on an otherwise idle machine (2026-12-26), above the 30 min aim; it builds the gm/ID tables, the layout and the model and runs the tests and the three sign-offs. With the previous loop it took 8 min 30 s and 9 min 39 s (2026-12-25).
+CPU: `make sim` took 1 min 53 s of wall time (107 s of CPU) from a fresh clone in a new Python venv with an empty HOME, the pip install and the PCells of the layout included (2026-12-25, previous loop; not rerun). The rebuilt loop has about 300 MOS devices against 95, and one osc point (the trim's runs at 27 C and 1.2 V, then the run from the enable edge with the aref step) took 214 s of CPU at tt, signoff's core extraction included, while another run shared the machine (`/usr/bin/time signoff sim signoff/cirquad.toml osc --corner tt --samples 0 --at temp=27 --at vdd=1.2 -j 1`, 2026-12-26; 61 s with the previous loop). The model bench's block runs took 17, 23 and 17 s of CPU at tt, ss_cold and ff_hot, 0.38 to 0.40 of the same 3 ms run on transistors (CI run). The whole of .ci/run took 27 min 21 s of wall time and 165 CPU-min on 8 cores in a clean clone with an empty HOME and CI=true, on an otherwise idle machine (2026-12-26), within the 30 min aim; it builds the gm/ID tables, the layout and the model and runs the tests and the three sign-offs. The run before the OTA's Miller node was held until arming took 36 min 23 s and 226 CPU-min, and with the previous loop it took 8 min 30 s and 9 min 39 s (2026-12-25).
 
 ## Layout of the repository
 
