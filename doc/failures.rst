@@ -945,12 +945,12 @@ ff_passives_wcs (both supplies) and at the three corners' nominal points,
 then ``signoff run signoff/cirquad.toml`` on a copy of the tree:
 
 - A copy of M6 and RS6 at M7's current holds bq beside the replica until the
-  loop is armed, switched off at its source by armedb: t90 0.49 and 0.45 ms,
+  loop is armed, switched off below its resistor by armedb, so that bb rose
+  from its diode level to vdd once the loop was armed: t90 0.49 and 0.45 ms,
   peak 1.15 and 1.25, int rising by 0.06 V at the arming. In the sign-off run
   ngspice stopped with 'timestep too small' in the restart bench at ss_cold
-  and in the trim on the model at ff_hot sample 5 (at the arming edge of its
-  block run), where bb stepped from its diode level to vdd within about
-  0.1 us.
+  (at the en pulse of 7.6 ms) and in the trim on the model at ff_hot sample 5
+  (at the arming edge of its block run).
 - The same copy cut at its PMOS source by arm, which rises over some
   microseconds, with its diode left in place so that bb never leaves its
   level (adopted): t90 0.51 and 0.46 ms, and both runs that had stopped ran
@@ -961,5 +961,5 @@ NMOS mirror's diode sits at about 44 mV (1.5 UT), so kb stays within 0.06 V
 of vss during the hold whatever the reading, and arm rises as soon as the
 hold falls. At tt, code 32, its output fell about 30 us after the release
 while the reading stayed below 3.3 mV, against a 27.6 mV arming tap. This is
-why the loop is armed within 20 us at ff_hot
-(the design review's SR4). It was left as it is, listed in signoff/pending.
+why the loop is armed within 20 us at ff_hot (the design review's SR4). It was
+left as it is, listed in signoff/pending.
