@@ -63,26 +63,19 @@ layout: deps
 
 # shortest bench of each block, then the oscillator, at each crossing of the ranges, one crossing a
 # job (make -j8 crossings); a crossing whose rows miss is recorded, and its log says which. Each
-# crossing runs at its own point, since --at overrides the points of rows such as startup.
+# crossing runs at its own point from signoff/crossings.toml, since --at overrides the points of
+# rows such as startup.
 CROSSINGS = ss_cold_hv ff_hot_lv ss_passives_bcs ff_passives_wcs sf_cold_lv sf_hot_hv fs_cold_lv fs_hot_hv
 CROSSING_BENCHES = fcs vcm dac ota detector preamp_ref restart osc
-CROSSING_POINT_ss_cold_hv = --at temp=0 --at vdd=1.32
-CROSSING_POINT_ff_hot_lv = --at temp=70 --at vdd=1.08
-CROSSING_POINT_ss_passives_bcs = --at temp=0 --at vdd=1.08
-CROSSING_POINT_ff_passives_wcs = --at temp=70 --at vdd=1.32
-CROSSING_POINT_sf_cold_lv = --at temp=0 --at vdd=1.08
-CROSSING_POINT_sf_hot_hv = --at temp=70 --at vdd=1.32
-CROSSING_POINT_fs_cold_lv = --at temp=0 --at vdd=1.08
-CROSSING_POINT_fs_hot_hv = --at temp=70 --at vdd=1.32
 # the start-up rows of signoff/crossings.toml also run ff_passives_wcs at 1.08 V
 CROSSING_EXTRA_ff_passives_wcs = osc --at temp=70 --at vdd=1.08
 CROSSING_LOGS = $(CROSSINGS:%=build/crossings/%.log)
 crossings: $(CROSSING_LOGS)
 	python3 cirquad/crossings.py build/crossings doc/crossings.rst
 $(CROSSING_LOGS): build/crossings/%.log: layout
-	$(if $(CROSSING_POINT_$*),,$(error crossings: no point for $*))
 	mkdir -p build/crossings
-	signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $* $(CROSSING_POINT_$*) -j 1 \
+	point=$$(python3 cirquad/crossings.py --point $*) || exit 1; \
+	signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $* $$point -j 1 \
 		--out build/crossings/$* > $@ 2>&1 || echo "crossings: signoff sim exited non-zero at $* (see $@)"
 	$(if $(CROSSING_EXTRA_$*),signoff sim signoff/crossings.toml $(CROSSING_EXTRA_$*) --corner $* -j 1 \
 		--out build/crossings/$*.extra >> $@ 2>&1 || echo "crossings: signoff sim exited non-zero at $* (see $@)")

@@ -149,7 +149,19 @@ def main(folder, doc):
     replace_between(doc, BEGIN, END, "\n\n" + table(folder) + "\n\n", "crossings")
 
 
+def point_arguments(corner):
+    """The signoff sim arguments that hold a crossing at its own supply and temperature."""
+    owns = own_points()
+    if corner not in owns:
+        sys.exit(f"crossings: {corner} not in {CONFIG}")
+    temp, vdd = owns[corner]
+    return f"--at temp={temp:g} --at vdd={vdd:g}"
+
+
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: crossings.py LOG_FOLDER DOC")
-    main(*sys.argv[1:])
+    if len(sys.argv) == 3 and sys.argv[1] == "--point":
+        print(point_arguments(sys.argv[2]))
+    elif len(sys.argv) == 3:
+        main(*sys.argv[1:])
+    else:
+        sys.exit("usage: crossings.py LOG_FOLDER DOC, or crossings.py --point CROSSING")
