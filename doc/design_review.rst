@@ -8,7 +8,7 @@ project. A second reading of the plan added the cases R1 to R3; the review of
 the first cut added R4 to R7 and SR1 to SR5; the review of the landed design
 added T1 to T6 and N1 to N5; the reading of its waveforms added M1 to M4 and
 V1 to V3, against the loop rebuilt with time constants from IBA; the run at
-the crossings added X1. "Covered"
+the crossings added X1; a power-up with en already high added P1. "Covered"
 names a bench or test
 that exists and runs; where that run still misses a figure, signoff/pending
 says so. Figures of the osc, restart, clamp, ota, vcm and preamp_ref benches
@@ -407,3 +407,10 @@ signoff/core.toml`` (extracted).
      - A copy of M6 at M7's current holds b until armed.
      - signoff/crossings.toml rows startup, ripple at ff_passives_wcs: 0.51,
        0.46 ms
+   * - P1
+     - en high as vdd ramps: CD is precharged only while ena is low, so no
+       hold runs.
+     - blocks startup
+     - None in the circuit; en rises after vdd (pins tables, Conditions of
+       use).
+     - None; start-up rows run from en's edge.

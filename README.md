@@ -38,7 +38,7 @@ The drawn core, 268.3 x 272.0 um (72983 um2): C1 and C2 as four 5 pF MIM devices
 | pin | direction | function |
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
-| en | input | CMOS level; high runs the macro, low parks every node and gates every bias. It is filtered (about 100 ns) in the release block, whose output ena drives every enable-gated device, so a pulse too short to reset the start parks nothing. After en rises vo1 and vo2 are held at their common mode for about 3.5 cycles, then released |
+| en | input | CMOS level; high runs the macro, low parks every node and gates every bias. It is filtered (about 100 ns) in the release block, whose output ena drives every enable-gated device, so a pulse too short to reset the start parks nothing. After en rises vo1 and vo2 are held at their common mode for about 3.5 cycles, then released. Hold en low while vdd comes up and raise it once vdd is within 1.08 to 1.32 V. The start-up figures are from en's rising edge. With en already high during a fast supply ramp the hold is skipped, and the start can take longer than 1.5 ms. |
 | ibias | input | PTAT reference current, 100 nA at 27 C, sunk by the macro; the pin is held about 0.25 V below vdd (0.22 to 0.28 V over the corners), so the source's own output conductance adds no supply sensitivity |
 | aref | input | amplitude reference, 0.6 V for 30 mV peak. It is a resistive input (the rhigh tap string), and every figure holds with a source of at most 10 kohm, as in the benches |
 | t0..t5 | input | trim code, CMOS levels, t0 the LSB; IBA = IBB = Iu (64 + code) |
